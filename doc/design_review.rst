@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work: once on the architecture,
+and once more on the plan and the specification. Each finding names a
+failing case. The table gives the fix now in the design and the test or run
+that covers it, with its result. Figures are from the schematic, from the
+sign-off run named in the README's results table unless stated otherwise.
+
+Architecture review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 1
+     - Vectors picked by squared distance at tt change winner where the
+       cell law saturates (ff, 105 C).
+     - serious
+     - Dominance vectors, each gap checked under the law extracted at tt,
+       ss_cold and ff_hot.
+     - tests/test_vectors.py recomputes every gap from the dcell law
+       tables: no vector misses at any corner. classify at the three
+       corners (rows function_corners, decision_ripple). The crossing
+       runs are not run yet.
+   * - 2
+     - One divider compensation for both fan-outs leaves the x node 7 to
+       12 mV off at the sampling edge.
+     - serious
+     - About 100 kOhm per divider (tau about 12 ns), bottom capacitor set
+       by the fanout parameter.
+     - Project row divider_settling (divider_step): under 0.02 mV at
+       tt, ss_cold and ff_hot against 1 mV.
+   * - 3
+     - Lazzaro loop with a 4 uA tail and 1 pF on vc has 7 to 15 degrees
+       of margin, and a reset to vss makes release a large step.
+     - serious
+     - Tail 8 uA, 0.29 pF on each input node, reset by transmission gates
+       onto one shared node.
+     - Locked row wta_loop_stability (58.5 degrees worst, ff_hot at
+       16 uA) and project rows wta_release and wta_tie (wta_step).
+   * - 4
+     - Row settling is worst at ff_hot, where node A slews on the return
+       step.
+     - moderate
+     - Node A 0.24 pF, IK 4 uA, row_step runs both edges.
+     - Locked row row_settling: 11 ns worst.
+   * - 5
+     - Body effect on the cell pair takes the dcell headroom at ss_cold.
+     - moderate
+     - Each pair's body is tied to its common source.
+     - Cell law at ss_cold, and classify at ss_cold.
+   * - 6
+     - The row spread margin is about two standard errors of a
+       40-sample sigma.
+     - moderate
+     - M3 and M6 of four w=5 l=8 units each.
+     - Locked row row_spread: sigma 0.29% of IB at tt (limit 0.667%).
+   * - 7
+     - A cell gives 2.7 to 3.3 uA at full difference, not 4 uA.
+     - minor
+     - Accepted. Vectors use the extracted law.
+     - dcell law tables (2.9 to 3.5 uA at full difference).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 8
+     - Every sign-off run uses the schematic core, so a layout slip in
+       the core (swapped drains, added bus capacitance) is never seen,
+       and no DRC or LVS is run.
+     - serious
+     - A configuration of kind analog for the core, with the row benches
+       and classify on its extraction.
+     - Not built yet. The drawn and extracted core stands in
+       signoff/pending.
+   * - 9
+     - Eight vectors 300 ns apart sample the 20 MHz ripple at one phase,
+       so an edge just before the capture flop is never tried.
+     - serious
+     - The ripple phase steps by 6.25 ns from vector to vector, and vdd
+       and vss ripple run in antiphase.
+     - tests/test_make_stimuli.py checks eight capture phases 6.25 ns
+       apart. Row decision_ripple at the three corners.
+   * - 10
+     - Three losers 4% of IB below the winner leave no comparator high
+       within the window.
+     - serious
+     - Comparator trip at 5 uA of the 8 uA tail (0.8 mirror), input
+       capacitance kept for the stability rule. One crowded vector per
+       template in the 4% set.
+     - wta_step crowded case settles in 48 to 52 ns. classify crowded
+       vectors at the three corners.
+   * - 11
+     - A strobe during an evaluation can return an index that belongs
+       to neither vector.
+     - serious
+     - Any rising strobe sampled by clk clears valid and restarts the
+       sequence from reset. A strobe held high does not start another.
+     - rtl/sequencer.sv. The self-checking logic bench that must check
+       both is not built yet and stands in signoff/pending.

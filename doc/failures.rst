@@ -1,0 +1,86 @@
+Design failures
+===============
+
+Each entry is a failure met while the first transistor-level circuit was
+built at the typical corner, with its cause and the fix now in the design.
+
+Distance cell and divider
+-------------------------
+
+Bench bias collapse at ss_cold
+   A bench replica of the cell tail, fed by a 4 uA source with nothing in
+   parallel, converged to a false operating point (vbp near -2.7 MV, tails
+   at 0.44 uA). The ideal source had no DC path to settle against. The
+   source now has 10 MOhm in parallel, as every bench current source does.
+
+Distance law too narrow
+   Pair devices of w=1 l=1 gave only 2.1 to 2.4 uA at full difference, so
+   the law bunched up near its bound. Pair devices of w=4 l=1 spread it to
+   2.9 to 3.5 uA and keep the pair VSG at 0.67 V at ss_cold.
+
+Crowded vectors out of reach near balance
+   With the winning template within 40 mV of the input, the row gap at
+   ss_cold came out 1.5 to 1.8 times the gap at ff_hot, because the law's
+   slope near balance scales with 1/T. No loser then lies between 4% and
+   6% of IB at every corner. Crowded vectors now place the winner up to
+   0.5 V from the input, where the corner spread of the law is smallest.
+
+Divided level 1% low
+   The 1 kOhm pin source in series with the 100 kOhm divider lowers the
+   divided level by 1%. The law grid now spans 0.23 to 0.49 V and the
+   vector generator uses 0.4 x 100/101.
+
+Row amplifier and bias
+----------------------
+
+Tail replica at the wrong drain voltage
+   The vbp replica wired as a plain diode sat at 0.66 V VSD while the cell
+   tail sits near 0.28 V, which set the tail current wrong. The replica
+   gate is now taken above a cascode replica, and the tails get 3.96 to
+   4.04 uA.
+
+Cascode line dropped 0.5 V
+   The first triode device of the vbpc line (w=1 l=2) dropped 0.5 V and
+   would have left 0.8 V across the cell tail. Widened to w=4.
+
+Zero-current state in the bias
+   Cascoding the vbpk turnaround from vbnc, which is itself fed from vbpk,
+   gave the bias a zero-current state. That sink is left uncascoded.
+
+Cells conduct with their tails off
+   With vbp at vdd the pair devices conduct in reverse from the row bus to
+   vss (about 0.65 uA at ff_hot), which shows as an offset in row_dc and
+   row_step at zero input. It is a property of the test setup, not a gain
+   error, and the gain figure is a slope.
+
+Sign and parse slips in row_dc
+   ``let x = i-sweep`` parsed as a subtraction and voided the run, and the
+   probe current into out is negative. A 0 V probe now carries the input
+   current and the output current is negated.
+
+Winner-take-all and comparator
+------------------------------
+
+Input mirror out of headroom
+   M7 and M8 at w=12 l=2 needed 0.95 V of VSG at 16 uA at ss_cold against
+   the 0.78 V of the row budget. They are now w=40 l=1 and need 0.76 V at
+   1.635 V.
+
+Run voided by a print
+   The wta_loop control block printed inner nodes that were not saved, and
+   an ngspice error voids the run. Inner nodes are only probed in scratch
+   copies.
+
+Tie check marker inside the signal range
+   The tie check marked a missing measure with a value below 0 V, but a low
+   output follows the vss ripple down to -25 mV, so a good run could fail.
+   The marker is now -100 V.
+
+Sequencer
+---------
+
+d_cosim bit order
+   The first cosimulation gave no output at all. ngspice's d_cosim maps the
+   first node of each list to the top bit of the module's vector, so clk
+   arrived on a win input. The wrapper (rtl/sequencer_cosim.sv) now takes
+   clk from the top bit.

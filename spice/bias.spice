@@ -1,0 +1,49 @@
+.subckt bias iref vbn vbpk vbp vbpc vdd vss
+
+* reference diode
+* unit nfet_01v8 w=5 l=8 at 5 uA, shared with m3 and the vbn sinks elsewhere
+xm6a iref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6b iref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6c iref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm6d iref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* metal strap from the pin to the gate line, kept as a device because both are ports
+rstrap iref vbn sky130_fd_pr__res_generic_m1 w=1 l=2
+
+* ik turnaround
+* left uncascoded so that no bias loop can hold a zero-current state
+xmk1 vbpk vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 5/4 of m4, so m4 carries 4 uA
+xmk2 vbpk vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* nmos cascode line
+* copy of m4, 4 uA
+xmc1 vbnc vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same density as the cascodes below
+xmc2 vbnc vbnc nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* replica of m1, so the sinks see the row bus voltage as m3 does
+xmc3 nr nr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cell tail line
+xmt1 nt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmt2 vbp vbnc nt1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* tail and cascode replicas at 5/4 width for 5 uA, gives 4 uA in the cell
+* the gate is taken above the cascode so that the replica tail sees the cell's own vsd
+xmt3 nt2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmt4 vbp vbpc nt2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cell cascode line
+xmp1 np1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp2 vbpc vbnc np1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cascode replica at 5/4 width
+xmp3 vbpc vbpc np2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* triode drop near 0.2 V, which sets the cell tail vsd
+xmp4 np2 vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* line capacitors
+xcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbnc vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcbpk vdd vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbpc vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.ends

@@ -1,0 +1,36 @@
+import pytest
+
+from make_stimuli import (CLOCK_PERIOD_NS, FIRST_STROBE_NS, RIPPLE_PERIOD_NS, ripple_points,
+                          square, strobe_times)
+
+
+def test_square_levels_and_edges():
+    assert square(10.0, 0.0) == 1.0
+    assert square(35.0, 0.0) == -1.0
+    assert square(1.0, 0.0) == pytest.approx(0.0)
+    assert square(26.0, 0.0) == pytest.approx(0.0)
+    assert square(35.0, 25.0) == 1.0
+
+
+def test_ripple_edges_are_two_ns():
+    points = ripple_points(8)
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if abs(v1 - v0) > 1e-9:
+            assert (t1 - t0) >= 2.0 - 1e-9 or abs(v1 - v0) < 2.0
+
+
+def test_captures_see_eight_ripple_phases():
+    count = 8
+    phases = []
+    for k, strobe in enumerate(strobe_times(count)):
+        sampling_edge = (int((strobe - 10.0) // CLOCK_PERIOD_NS) + 1) * CLOCK_PERIOD_NS + 10.0
+        capture = sampling_edge + 7 * CLOCK_PERIOD_NS
+        phases.append((capture + k * RIPPLE_PERIOD_NS / count) % RIPPLE_PERIOD_NS)
+    steps = sorted(round(p, 3) for p in phases)
+    assert len(set(steps)) == count
+    gaps = [b - a for a, b in zip(steps, steps[1:])]
+    assert all(gap == pytest.approx(RIPPLE_PERIOD_NS / count) for gap in gaps)
+
+
+def test_first_strobe_follows_a_clock_edge():
+    assert (FIRST_STROBE_NS - 10.0) % CLOCK_PERIOD_NS == pytest.approx(2.0)

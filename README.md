@@ -1,0 +1,92 @@
+# Durvek
+
+Durvek is an analog nearest-template classifier macro on SKY130 with 1.8 V
+devices. It takes a four-feature vector as voltages from 0.6 to 1.2 V,
+compares it with four templates held on pins, and names the closest template
+as a 2-bit index within 250 ns of a strobe. It works from 1.71 to 1.89 V and
+from -40 to 105 C, with 100 mV of ripple on vdd and 50 mV on ground.
+
+Each template row sums four squared-difference currents from its distance
+cells. A regulated-cascode row amplifier holds the row bus at a fixed level
+and delivers IB (20 uA) less the row's distance into a Lazzaro
+winner-take-all. Four current comparators give logic levels, and a
+sequencer resets the winner-take-all, captures the comparators and latches
+the index.
+
+```
+ x0..x3 ──► divider x4 ──┐
+                         ├──► dcell 4x4 ──► row bus 0..3 ──► core (row_amp x4 + bias) ──► wta ──► comparator x4 ──► sequencer ──► index[1:0] valid no_winner
+ t00..t33 ─► divider x16 ┘                                   ▲ iref                        ▲ wta_reset ◄───────────────┘
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| iref | input | reference current, 20 uA into the pin |
+| x0 to x3 | input | feature voltages, 0.6 to 1.2 V |
+| t00 to t33 | input | template voltages, template i on t_i0 to t_i3 |
+| clk | input | 50 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| strobe | input | decision request, synchronous to clk |
+| index[1:0] | output | closest template, held until the next strobe |
+| valid | output | index is valid; cleared by a new strobe |
+| no_winner | output | zero or two or more comparators were high |
+
+## Results
+
+Figures from `signoff run signoff/durvek.toml`, schematic netlists with
+estimated wire loads, worst over the corners tt (1.8 V, 27 C), ss_cold
+(1.71 V, -40 C) and ff_hot (1.89 V, 105 C). No layout is drawn yet, so no
+figure comes from an extracted layout.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Correct vectors of eight (4% gap), ripple on | at least 8 | 8 | every corner | schematic |
+| Correct vectors of eight (4% gap), quiet supplies | at least 8 | 8 | every corner | schematic |
+| Strobe to valid, ripple on | at most 250 ns | 200.2 ns | ss_cold | schematic |
+| Row supply sensitivity, DC to 1 MHz | at most 2 uA/V | 0.33 uA/V | ss_cold, full distance | schematic |
+| Row gain error, 0 to 80% of IB | at most 2% | 0.19% | ff_hot | schematic |
+| Row 1% settling, both edges | at most 50 ns | 11.2 ns | tt | schematic |
+| Row loop phase margin, 0 and 80% input | at least 60 deg | 78.4 deg | tt, 80% | schematic |
+| Winner-take-all phase margin, 4 and 16 uA | at least 45 deg | 58.5 deg | ff_hot, 16 uA | schematic |
+| Row output sigma at zero input, 40 samples | at most 0.667% of IB | 0.29% of IB | tt | schematic |
+| Supply current over an evaluation | at most 0.5 mA | 0.29 mA | tt | schematic |
+| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.012 mV | ss_cold | schematic |
+| Winner-take-all release to settled comparators | at most 100 ns | 51.8 ns | ff_hot | schematic |
+| Comparators high on a tie at 16 uA | at most 0 | 0 | every corner | schematic |
+
+The last three rows are the project's own, from the design review
+(doc/design_review.rst). The behavioural model, the sequencer's logic bench
+and flow, and the drawn core are not built yet; signoff/pending lists them.
+
+## Building and running
+
+The `signoff` command is a tool this project needs: it runs the benches at
+every corner and holds each figure to the specification. Its last line is
+the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list in signoff/pending.
+
+```
+make                # sequencer for ngspice's d_cosim and the bench stimuli
+make classify       # the whole classifier at the typical corner
+make test           # the tests of the measurement scripts and vectors
+make signoff        # signoff run on signoff/durvek.toml, every corner
+```
+
+`make dcell-law` sweeps the distance cell at tt, ss_cold and ff_hot and
+rewrites the law tables in tests/cases; `make vectors` rebuilds the vector
+sets from them. Both are slow and are run by hand; their outputs are
+committed.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, and the top level durvek_analog |
+| benches/ | ngspice decks, and the stimuli written by scripts/make_stimuli.py |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| scripts/, tests/ | measurement scripts, vector and law generators, their tests; tests/cases holds the vectors and law tables, tests/faults the planted faults |
+| signoff/ | durvek.toml, the locked limits, pending |
+| doc/ | design review, design failures |
