@@ -112,5 +112,9 @@ Second review
      - serious
      - Any rising strobe sampled by clk clears valid and restarts the
        sequence from reset. A strobe held high does not start another.
-     - rtl/sequencer.sv. The self-checking logic bench that must check
-       both is not built yet and stands in signoff/pending.
+     - tb/sequencer_tb.sv, run by tests/test_sequencer.py, checks the
+       restart, the held strobe, every one-hot and no-winner code and an
+       asynchronous reset mid-evaluation (87 checks, none failed). Four
+       RTL slips tried on a copy (a level-sensitive strobe, strobes
+       ignored while busy, a wrong index code, one cycle short) each
+       failed it. The bench around the model is not built yet.

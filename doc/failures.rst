@@ -84,3 +84,14 @@ d_cosim bit order
    first node of each list to the top bit of the module's vector, so clk
    arrived on a win input. The wrapper (rtl/sequencer_cosim.sv) now takes
    clk from the top bit.
+
+Braced expression in a control block
+   The first idd run measured valid with ``when v(valid)={vdd/2}``. A
+   control block does not evaluate braces, so the measure found nothing and
+   the run gave no figure. The threshold is now 0.9 V, inside the logic
+   swing at every supply corner.
+
+Settling error read as a wrong unit
+   divider_step prints its error in mV, and the figure is a few
+   microvolts, so signoff took it for a value missing its unit prefix and
+   left the row unjudged. The bench lists error_mv under as_printed.

@@ -86,7 +86,7 @@ committed.
 |---|---|
 | spice/ | one block a file, and the top level durvek_analog |
 | benches/ | ngspice decks, and the stimuli written by scripts/make_stimuli.py |
-| rtl/ | the sequencer and its d_cosim wrapper |
+| rtl/, tb/ | the sequencer, its d_cosim wrapper and its self-checking bench |
 | scripts/, tests/ | measurement scripts, vector and law generators, their tests; tests/cases holds the vectors and law tables, tests/faults the planted faults |
 | signoff/ | durvek.toml, the locked limits, pending |
 | doc/ | design review, design failures |
