@@ -27,7 +27,7 @@ module sequencer_tb;
         checks++;
         if (!condition) begin
             failures++;
-            $display("FAIL at %0t ns: %s", $realtime, what);
+            $display("FAIL at %0t: %s", $realtime, what);
         end
     endtask
 
@@ -48,10 +48,7 @@ module sequencer_tb;
         int reset_before;
         reset_before = reset_pulses;
         win = 4'bxxxx;
-        strobe = 1'b1;
-        @(posedge clk);
-        #2;
-        strobe = 1'b0;
+        pulse_strobe();
         check(wta_reset === 1'b1, "wta_reset asserted at e0");
         check(valid === 1'b0, "valid cleared at e0");
         cycles(1);
@@ -72,6 +69,7 @@ module sequencer_tb;
     endtask
 
     initial begin
+        $timeformat(-9, 1, " ns", 0);
         rst_n = 1'b0;
         #1;
         check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
