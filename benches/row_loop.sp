@@ -9,6 +9,12 @@ riref vdd iref 10meg
 * row 0 opened at sense0, the others closed
 xcore iref in0 in1 in2 in3 sense0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc vdd 0 core
 
+* row bus wiring across the cell array
+cwire_in0 in0 0 20f
+cwire_in1 in1 0 20f
+cwire_in2 in2 0 20f
+cwire_in3 in3 0 20f
+
 * tian probe, driven side on the bus
 vinject in0 sense0 dc 0 ac 1
 iinject 0 in0 dc 0 ac 0

@@ -10,13 +10,4 @@ xrow1 in1 sense1 out1 vbn vbpk vdd vss row_amp
 xrow2 in2 sense2 out2 vbn vbpk vdd vss row_amp
 xrow3 in3 sense3 out3 vbn vbpk vdd vss row_amp
 
-* wire loads
-* row bus about 120 um across its four cells
-cwire_in0 in0 vss 20f
-cwire_in1 in1 vss 20f
-cwire_in2 in2 vss 20f
-cwire_in3 in3 vss 20f
-cwire_vbn vbn vss 30f
-cwire_vbpk vbpk vss 20f
-
 .ends

@@ -60,6 +60,11 @@ xbufwin2 cmp2 vss vss vdd vdd win2 sky130_fd_sc_hd__buf_1
 xbufwin3 cmp3 vss vss vdd vdd win3 sky130_fd_sc_hd__buf_1
 
 * wire loads
+* row bus about 120 um across its four cells
+cwire_row0 row0 vss 20f
+cwire_row1 row1 vss 20f
+cwire_row2 row2 vss 20f
+cwire_row3 row3 vss 20f
 cwire_xd0 xd0 vss 20f
 cwire_xd1 xd1 vss 20f
 cwire_xd2 xd2 vss 20f
