@@ -1,20 +1,30 @@
 divider_step: divided node error 100 ns after a 0.6 V pin step, x and t dividers with their real fan-out
 
-* row-bus level of the corner, told apart by its supply
-.param vbus = {vdd < 1.75 ? 0.55 : (vdd > 1.85 ? 0.36 : 0.45)}
-
 vdd vdd 0 {vdd}
 vss vss 0 0
-vbus bus 0 {vbus}
 
-* cell bias replica
-ibias vbp vss 4u
-rbias vbp vss 10meg
-xreplica_tail replica vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_cascode vbp vbpc replica vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-icascode vbpc vss 4u
-rcascode vbpc vss 10meg
-xcascode_diode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference
+iiref vdd iref 20u
+riref vdd iref 10meg
+
+* row amplifiers hold the row buses and the bias feeds the cell tails, so the cells sit at the corner's own bus level
+xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc vdd vss core
+
+* row bus wiring across the cell array
+cwire_row0 row0 vss 20f
+cwire_row1 row1 vss 20f
+cwire_row2 row2 vss 20f
+cwire_row3 row3 vss 20f
+
+* winner-take-all and comparators as the row load
+vreset resetsource vss 0
+rreset resetsource reset 1k
+creset reset vss 1p
+xwta out0 out1 out2 out3 reset vc vc o0 o1 o2 o3 vbn vdd vss wta
+xcmp0 o0 decision0 vbn vdd vss comparator
+xcmp1 o1 decision1 vbn vdd vss comparator
+xcmp2 o2 decision2 vbn vdd vss comparator
+xcmp3 o3 decision3 vbn vdd vss comparator
 
 * stepping pins, x first, then t
 vx_source x_source vss pwl(0 0.6 100n 0.6 101n 1.2 600n 1.2 601n 0.6 1100n 0.6 1101n 0.6)
@@ -42,15 +52,15 @@ xdivider_t1 t1_pin t1 vss divider fanout=1
 xdivider_t2 t2_pin t2 vss divider fanout=1
 xdivider_t3 t3_pin t3 vss divider fanout=1
 
-* one column of cells on x, the stepping t on the first
-xcell0 x t bus vbp vbpc vdd vss dcell
-xcell1 x t1 bus vbp vbpc vdd vss dcell
-xcell2 x t2 bus vbp vbpc vdd vss dcell
-xcell3 x t3 bus vbp vbpc vdd vss dcell
+* one column of cells on x, one a row as in the array, the stepping t on row 0
+xcell0 x t row0 vbp vbpc vdd vss dcell
+xcell1 x t1 row1 vbp vbpc vdd vss dcell
+xcell2 x t2 row2 vbp vbpc vdd vss dcell
+xcell3 x t3 row3 vbp vbpc vdd vss dcell
 
 .control
 set num_threads=1
-save x t
+save x t row0
 tran 0.2n 2100n
 
 * settled values sit 490 ns after each edge
@@ -104,6 +114,13 @@ if missing = 0
   let errors[3] = 1000*abs(t_fall - t_fall_end)
   let error_mv = maximum(errors)
   echo "error_mv = $&error_mv"
+  let bus_v = -1
+  meas tran bus_v avg v(row0) from=1000n to=1100n
+  if bus_v < 0.1
+    echo "error: row bus is not held"
+    quit 1
+  end
+  echo "bus_v = $&bus_v"
 else
   quit 1
 end

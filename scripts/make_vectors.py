@@ -4,6 +4,7 @@
 import argparse
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+CROSSINGS_CONFIG = ROOT / "signoff" / "crossings" / "durvek.toml"
 
 IB_UA = 20.0
 FEATURES = 4
@@ -91,8 +93,14 @@ def read_law(path):
     return Law(levels, current)
 
 
-def read_laws(folder=CASES):
-    return {corner: read_law(Path(folder) / f"dcell_law_{corner}.csv") for corner in CORNERS}
+def crossings(path=CROSSINGS_CONFIG):
+    """The crossing corners, whose laws judge the vectors but never shape them."""
+    with open(path, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+
+
+def read_laws(folder=CASES, corners=CORNERS):
+    return {corner: read_law(Path(folder) / f"dcell_law_{corner}.csv") for corner in corners}
 
 
 def row_distances(law, x_mv, templates_mv):
@@ -214,7 +222,8 @@ def main():
     args = parser.parse_args()
     try:
         laws = read_laws(args.laws)
-    except (OSError, VectorError) as error:
+        judged = {**laws, **read_laws(args.laws, crossings())}
+    except (OSError, VectorError, tomllib.TOMLDecodeError) as error:
         sys.exit(str(error))
 
     rows = []
@@ -224,9 +233,9 @@ def main():
         except VectorError as error:
             sys.exit(f"{name}: {error}")
         write_vectors(args.out / name, vectors)
-        rows += [(name,) + miss for miss in misses(laws, vectors, rule["gap_ua"])]
+        rows += [(name,) + miss for miss in misses(judged, vectors, rule["gap_ua"])]
         for vector in vectors:
-            spread = gaps(laws, vector["x"], vector["t"], vector["winner"])
+            spread = gaps(judged, vector["x"], vector["t"], vector["winner"])
             closest = {corner: np.delete(gap, vector["winner"]).min() for corner, gap in spread.items()}
             print(f"{name} {vector['name']}: winner {vector['winner']}, gap "
                   + " ".join(f"{corner} {value:.3f}" for corner, value in closest.items()) + " uA")

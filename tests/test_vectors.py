@@ -9,6 +9,7 @@ import make_vectors
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+CROSSINGS = make_vectors.crossings()
 IB_UA = 20.0
 DIVIDED_PER_V = 0.4 * 100.0 / 101.0
 FILES = {"vectors_4pct.csv": 0.04 * IB_UA, "vectors_1p5pct.csv": 0.015 * IB_UA}
@@ -69,6 +70,11 @@ def laws():
 
 
 @pytest.fixture(scope="module")
+def crossing_laws():
+    return {corner: load_law(corner) for corner in CROSSINGS}
+
+
+@pytest.fixture(scope="module")
 def listed_misses():
     return {(row["file"], row["vector"], row["corner"])
             for row in read_rows(CASES / make_vectors.MISSES)}
@@ -96,12 +102,16 @@ def test_dominance(name):
                 assert abs(x - far) >= abs(x - near) - 1e-9, (vector["name"], index)
 
 
+def test_crossings_are_judged():
+    assert len(CROSSINGS) == 5 and not set(CROSSINGS) & set(CORNERS)
+
+
 @pytest.mark.parametrize("name", FILES)
-def test_gaps_match_listed_misses(name, laws, listed_misses):
+def test_gaps_match_listed_misses(name, laws, crossing_laws, listed_misses):
     gap_ua = FILES[name]
     found = set()
     for vector in read_vectors(name):
-        for corner, law in laws.items():
+        for corner, law in {**laws, **crossing_laws}.items():
             gaps = row_gaps(law, vector)
             others = [gap for index, gap in enumerate(gaps) if index != vector["winner"]]
             if min(others) < gap_ua:
