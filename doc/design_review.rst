@@ -87,8 +87,11 @@ Second review
      - serious
      - A configuration of kind analog for the core, with the row benches
        and classify on its extraction.
-     - Not built yet. The drawn and extracted core stands in
-       signoff/pending.
+     - signoff/core.toml: zero DRC errors (KLayout and Magic), LVS
+       match, core_row_supply_sensitivity on the extraction at the three
+       corners. The planted fault core_unit_on_wrong_row is caught by
+       LVS. classify, idd and the row benches of signoff/durvek.toml
+       simulate the extracted core.
    * - 9
      - Eight vectors 300 ns apart sample the 20 MHz ripple at one phase,
        so an edge just before the capture flop is never tried.
@@ -101,7 +104,8 @@ Second review
      - Three losers 4% of IB below the winner leave no comparator high
        within the window.
      - serious
-     - Comparator trip at 5 uA of the 8 uA tail (0.8 mirror), input
+     - Comparator trip near 5 uA of the 8 uA tail (0.8 mirror; 4.53 uA
+       mean at tt in mismatch_comparator), input
        capacitance kept for the stability rule. One crowded vector per
        template in the 4% set.
      - wta_step crowded case settles in 48 to 52 ns. classify crowded
@@ -118,3 +122,50 @@ Second review
        RTL slips tried on a copy (a level-sensitive strobe, strobes
        ignored while busy, a wrong index code, one cycle short) each
        failed it. The bench around the model is not built yet.
+
+Review of the first whole circuit
+---------------------------------
+
+Held on the first landed circuit. The netlists, benches and classify
+waveforms were read, and classify was run at tt with ripple over
+fixed-seed mismatch samples on eight further 4% dominance vectors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 12
+     - The decision does not hold under mismatch. Only the row
+       amplifier's spread had a mismatch run. classify at tt with ripple
+       over 24 samples decided 143 of 192 vectors right, with wrong
+       winners and no_winner mostly on crowded vectors.
+     - serious
+     - An offset budget from one mismatch bench per block in the
+       decision path (doc/mismatch_budget.rst). The winner-take-all with
+       its input mirror dominates (sigma 5.3% of IB against a 4% gap).
+       Not fixed yet. A winner-take-all with source degeneration under
+       M7, M8 and T1 cut its offset to 0.98% and decided 157 of 160, but
+       slowed row settling past 50 ns at every corner, so it was not
+       kept.
+     - Project rows cell_offset, wta_offset, comparator_offset and
+       decision_mismatch (40 samples at tt, four crowded vectors).
+       decision_mismatch is unmet and listed in signoff/pending.
+       make classify-mismatch records 86 of 128 decisions right over 16
+       samples (doc/classify_mismatch.rst).
+   * - 13
+     - divider_step took the row-bus level from the supply value, so at
+       ff, 1.71 V and 105 C it held the cells at 0.55 V where the circuit
+       holds the bus lower.
+     - minor
+     - The bench lets the core hold each row bus. The law sweep
+       (scripts/dcell_law.py) does the same, which moved the law tables
+       by up to 10% and led to new vector sets.
+     - make crossings (doc/crossings.rst): divider_settling at most
+       0.033 mV at the five crossings. Row divider_settling at the
+       signoff corners.
+

@@ -95,3 +95,53 @@ Settling error read as a wrong unit
    divider_step prints its error in mV, and the figure is a few
    microvolts, so signoff took it for a value missing its unit prefix and
    left the row unjudged. The bench lists error_mv under as_printed.
+
+Core layout
+-----------
+
+Thin metal2 around via2
+   The first drawn core failed KLayout's via2.4 and via2.5 and Magic's
+   via2.4a, because the metal2 track alone did not enclose each via2. A
+   0.37 um metal2 pad now sits at every via2.
+
+Cascodes too far from a tap
+   Magic's LU.2 flagged the 20 um wide cascodes, whose far ends lay more
+   than 15 um from the p-tap strip. A second p-tap strip now runs over the
+   lvt nfets.
+
+Row buses coupled
+   The first extraction put 17.6 fF between neighbouring row buses, which
+   couples one row's settling into the next. The bus tracks were spaced
+   apart, and the coupling is now 5.7 fF.
+
+Schematic fault hidden by the layout
+   Once signoff/durvek.toml simulated the core from its extraction, the
+   planted fault row_amp_cap_shorted (a patch to the row amplifier's
+   schematic) no longer moved row_loop_stability, because the patched
+   schematic is not what is simulated. The fault now runs in
+   signoff/core.toml, where the same slip fails LVS, and the circuit fault
+   of signoff/durvek.toml is wta_input_cap_shorted, in a block simulated
+   from its schematic.
+
+Crossings and cell law
+----------------------
+
+Law tables at assumed bus levels
+   The distance cell was swept with its row bus held at 0.45, 0.55 and
+   0.36 V (tt, ss_cold, ff_hot), the levels first estimated for the row
+   amplifier. With the core holding the bus, the bus sits at 0.540, 0.597
+   and 0.481 V, and the tables moved by up to 10%. Under the new tables
+   three 4% vectors and six 1.5% vectors fell under their gap at ff_hot.
+   scripts/dcell_law.py now places the cell on a row of the real core, and
+   both vector sets were drawn again from the new tables.
+
+divider_step bus level from the supply
+   divider_step chose its bus level from the supply value, so at ff and
+   1.71 V it held the cells at the slow corner's level. The bench now lets
+   the core hold each row bus.
+
+Winner-take-all redesign slowed the row
+   A winner-take-all with resistor degeneration under M7, M8 and T1 and
+   wider mirrors, tried against its mismatch, loaded the row output and
+   slowed row settling from 11 to 51 to 69 ns (tt to ff_hot), over the
+   50 ns limit. It was not kept.

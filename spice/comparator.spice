@@ -3,7 +3,7 @@
 * current mirror against half the tail
 * diode w/l 10 keeps t2 over 0.2 V of vds at ss and -40 C with 8 uA
 xdiode in in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* copy at 0.8 of the diode, so the trip is 5 uA and two tied winners (4 uA each) stay low
+* copy at 0.8 of the diode, trip near 4.5 uA at tt, so two tied winners (4 uA each) stay low
 xmirror x in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 4/5 of the vbn unit, 4 uA
 xsink x vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

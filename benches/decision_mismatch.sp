@@ -1,0 +1,71 @@
+durvek decision on the four crowded 4% vectors, ripple on, one evaluation each
+
+.include $ROOT/spice/durvek_analog.spice
+.include $ROOT/benches/decision_mismatch_stimuli.spice
+
+* supplies, 20 MHz ripple in antiphase
+vsupply vdd 0 pulse({vdd-0.05} {vdd+0.05} 0 2n 2n 23n 50n)
+vground vss 0 pulse(0.025 -0.025 0 2n 2n 23n 50n)
+
+* reference current into the pin
+iiref 0 iref 20u
+riref iref 0 10meg
+
+xdut vdd vss iref x0 x1 x2 x3
++ t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33
++ wta_reset win0 win1 win2 win3 durvek_analog
+
+* capture flops as the comparator load
+xflop0 vss win0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
+xflop1 vss win1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+xflop2 vss win2 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
+xflop3 vss win3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+save v(vdd) v(vss) v(win0) v(win1) v(win2) v(win3)
+tran 0.1n 830n 0 0.5n
+
+let middle_trace = 0.5*(v(vdd) + v(vss))
+let correct = 0
+let evaluation = 0
+while evaluation < evaluations
+  set sample_name = sample$&evaluation
+  set winner_name = winner$&evaluation
+  let sample = $sample_name
+  let expected = $winner_name
+  let middle = -100
+  meas tran middle find middle_trace at=$&sample
+  if middle < -99
+    echo "decision_mismatch: supply not measured at evaluation $&evaluation"
+    quit 1
+  end
+  let high = 0
+  let right = 0
+  let output = 0
+  while output < 4
+    let level = -100
+    set output_name = win$&output
+    meas tran level find v($output_name) at=$&sample
+    if level < -99
+      echo "decision_mismatch: win$&output not measured at evaluation $&evaluation"
+      quit 1
+    end
+    if level > middle
+      let high = high + 1
+      if output = expected
+        let right = 1
+      end
+    end
+    let output = output + 1
+  end
+  if high = 1 and right = 1
+    let correct = correct + 1
+  end
+  echo "evaluation $&evaluation: winner $&expected, comparators high $&high, winner high $&right"
+  let evaluation = evaluation + 1
+end
+echo "correct = $&correct"
+quit 0
+.endc
+.end
