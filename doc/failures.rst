@@ -145,3 +145,15 @@ Winner-take-all redesign slowed the row
    wider mirrors, tried against its mismatch, loaded the row output and
    slowed row settling from 11 to 51 to 69 ns (tt to ff_hot), over the
    50 ns limit. It was not kept.
+
+Mismatch testbenches
+--------------------
+
+Parameters read as variables
+   decision_mismatch first read its .csparam values as control-block
+   variables, and they are vectors, so the run found no evaluation times.
+   The names are now built with ``set`` and read with ``let``.
+
+Measure on a quoted expression
+   ``meas find`` on a quoted expression failed with "no such vector". The
+   expression is now made a vector with ``let`` first.

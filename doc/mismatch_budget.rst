@@ -9,9 +9,14 @@ for each block in the decision path, the sigma of the difference between
 two rows that the block alone adds, referred to the row current and given
 in % of IB. Blocks are independent, so their sigmas add in quadrature.
 
-Every figure is from the schematic netlists at tt (1.8 V, 27 C), over 40
-fixed-seed mismatch samples of the PDK's local variation. The testbenches
-use .op or a DC sweep, so a sample takes about a second.
+Every figure is at tt (1.8 V, 27 C), over 40 fixed-seed mismatch samples
+of the PDK's local variation. The core is simulated from its extracted
+layout and every other block from its schematic. The testbenches use .op
+or a DC sweep, so a sample takes about a second. The figures at x = t,
+full difference, and for the winner-take-all and comparator are those of
+the continuous-integration run of signoff/durvek.toml (rows cell_offset,
+wta_offset, comparator_offset); the 40% and row amplifier figures come
+from the command given beside them.
 
 Budget
 ------
@@ -25,29 +30,29 @@ Budget
      - Share of the 4% gap
      - Command
    * - Distance cells, four a row, x = t
-     - 0.71
-     - 18%
-     - ``signoff sim signoff/durvek.toml mismatch_cells --corner tt --samples 40 --at distance=0,0.4,1``
+     - 0.64
+     - 16%
+     - ``signoff run signoff/durvek.toml`` (row cell_offset)
    * - Distance cells, 40% of full difference
      - 0.93
      - 23%
-     - same run
+     - ``signoff sim signoff/durvek.toml mismatch_cells --corner tt --samples 40 --at distance=0,0.4,1``
    * - Distance cells, full difference
-     - 0.96
-     - 24%
-     - same run
+     - 0.93
+     - 23%
+     - ``signoff run signoff/durvek.toml`` (row cell_offset)
    * - Row amplifier, two rows
      - 0.30
      - 8%
-     - same run (``row_amp_pct_ib``)
+     - the mismatch_cells run above (``row_amp_pct_ib``)
    * - Winner-take-all cell with its input mirror (M7, M8, T1, T2)
      - 5.26
      - 131%
-     - ``signoff sim signoff/durvek.toml mismatch_wta --corner tt --samples 40``
+     - ``signoff run signoff/durvek.toml`` (row wta_offset)
    * - Comparator trip current (4.53 uA mean)
      - 1.42
      - see below
-     - ``signoff sim signoff/durvek.toml mismatch_comparator --corner tt --samples 40``
+     - ``signoff run signoff/durvek.toml`` (row comparator_offset)
    * - Sum in quadrature, cells at 40%
      - 5.35
      - 134%
@@ -116,3 +121,41 @@ Testbenches
 The rows cell_offset, wta_offset and comparator_offset hold these sigmas
 at tt so that a regression shows, and decision_mismatch requires every
 sample to decide all four crowded vectors right.
+
+Attempts on the winner-take-all
+-------------------------------
+
+decision_mismatch is unmet. Each attempt below ran at tt on the schematic
+of the winner-take-all, with the vector sets and core as they stood at the
+time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Winner-take-all
+     - Decision under mismatch
+     - Other rows
+   * - As built (M7, M8 w=40 l=1; T1 w=20 l=0.5)
+     - decision_mismatch 1 of 40 samples with all four right, 89 of 160
+       decisions
+     - every row met
+   * - Resistor degeneration under M7, M8 (10 kOhm) and T1 (6 kOhm), M7
+       and M8 w=80, T1 w=40 l=1, comparator mirror doubled
+     - wta offset sigma 0.98% of IB; decision_mismatch 37 of 40, 157 of
+       160 decisions; wta_step right in all 24 samples
+     - row_settling 51, 58 and 69 ns at tt, ss_cold and ff_hot (limit
+       50 ns)
+   * - Less degeneration; comparator change alone; T1 enlarged alone
+     - not run
+     - row_settling at ff_hot 51 to 64 ns, 22 ns and 37 ns
+
+The degenerated cell pulls a losing input node down by about 1 V. That
+step couples through M8's gate-drain capacitance onto the row output and
+through M2 onto node A, which then recovers slowly, so the row misses its
+settling limit. At ss_cold the winner's stack leaves M8 about 0.14 V, so
+there is no room for more degeneration. A fix must keep the row output
+away from the losing node's swing, or reduce the current on which the
+winner-take-all's devices carry their offset, and will change the
+topology.
+

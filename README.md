@@ -36,30 +36,45 @@ the index.
 
 ## Results
 
-Figures from `signoff run signoff/durvek.toml`, schematic netlists with
-estimated wire loads, worst over the corners tt (1.8 V, 27 C), ss_cold
-(1.71 V, -40 C) and ff_hot (1.89 V, 105 C). No layout is drawn yet, so no
-figure comes from an extracted layout.
+Figures from the whole `signoff run` of signoff/durvek.toml and
+signoff/core.toml in continuous integration, worst over the corners tt
+(1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C). The core
+(row amplifiers and bias) is simulated from its layout as Magic extracts
+it. Every other block is simulated from its schematic with estimated wire
+loads, and mismatch rows use 40 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Correct vectors of eight (4% gap), ripple on | at least 8 | 8 | every corner | schematic |
-| Correct vectors of eight (4% gap), quiet supplies | at least 8 | 8 | every corner | schematic |
-| Strobe to valid, ripple on | at most 250 ns | 200.2 ns | ss_cold | schematic |
-| Row supply sensitivity, DC to 1 MHz | at most 2 uA/V | 0.33 uA/V | ss_cold, full distance | schematic |
-| Row gain error, 0 to 80% of IB | at most 2% | 0.19% | ff_hot | schematic |
-| Row 1% settling, both edges | at most 50 ns | 11.2 ns | tt | schematic |
-| Row loop phase margin, 0 and 80% input | at least 60 deg | 78.4 deg | tt, 80% | schematic |
+| Correct vectors of eight (4% gap), ripple on | at least 8 | 8 | every corner | extracted core |
+| Correct vectors of eight (4% gap), quiet supplies | at least 8 | 8 | every corner | extracted core |
+| Strobe to valid, ripple on | at most 250 ns | 200.2 ns | ss_cold | extracted core |
+| Row supply sensitivity, DC to 1 MHz | at most 2 uA/V | 0.38 uA/V | ss_cold, full distance | extracted core |
+| Row gain error, 0 to 80% of IB | at most 2% | 0.19% | ff_hot | extracted core |
+| Row 1% settling, both edges | at most 50 ns | 14.9 ns | tt | extracted core |
+| Row loop phase margin, 0 and 80% input | at least 60 deg | 77.3 deg | tt, 80% | extracted core |
 | Winner-take-all phase margin, 4 and 16 uA | at least 45 deg | 58.5 deg | ff_hot, 16 uA | schematic |
-| Row output sigma at zero input, 40 samples | at most 0.667% of IB | 0.29% of IB | tt | schematic |
-| Supply current over an evaluation | at most 0.5 mA | 0.29 mA | tt | schematic |
-| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.012 mV | ss_cold | schematic |
+| Row output sigma at zero input, 40 samples | at most 0.667% of IB | 0.30% of IB | tt | extracted core |
+| Supply current over an evaluation | at most 0.5 mA | 0.29 mA | tt | extracted core |
+| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.030 mV | tt | extracted core |
 | Winner-take-all release to settled comparators | at most 100 ns | 51.8 ns | ff_hot | schematic |
 | Comparators high on a tie at 16 uA | at most 0 | 0 | every corner | schematic |
+| Cell offset, two rows of four, sigma | at most 1.2% of IB | 0.93% of IB | tt, full difference | extracted core |
+| Winner-take-all offset with input mirror, sigma | at most 6.5% of IB | 5.26% of IB | tt | schematic |
+| Comparator trip, sigma | at most 1.8% of IB | 1.42% of IB | tt | schematic |
+| Crowded vectors right in every mismatch sample | at least 4 of 4 | 1 of 4 | tt, 39 of 40 samples short | extracted core |
 
-The last three rows are the project's own, from the design review
-(doc/design_review.rst). The behavioural model, the sequencer's logic bench
-and flow, and the drawn core are not built yet; signoff/pending lists them.
+The core's own configuration (signoff/core.toml) ends SIGNOFF PASS: zero
+DRC errors in KLayout and Magic, an LVS match, and
+core_row_supply_sensitivity at most 0.38 uA/V on the extraction. The rows
+from divider error down are the project's own, from the design review
+(doc/design_review.rst). The three offset rows guard the mismatch budget
+(doc/mismatch_budget.rst) against regression; the winner-take-all's
+offset is the one that decides the outcome, and decision_mismatch is
+unmet (signoff/pending). Over 16 mismatch samples with ripple, classify
+decided 86 of 128 vectors right (doc/classify_mismatch.rst). The runs at
+the crossings of the supply, temperature and process ranges are in
+doc/crossings.rst. The behavioural model, the sequencer's logic bench and
+flow are not built yet; signoff/pending lists them.
 
 ## Building and running
 
@@ -69,14 +84,21 @@ the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list in signoff/pending.
 
 ```
-make                # sequencer for ngspice's d_cosim and the bench stimuli
+make                # sequencer for d_cosim, bench stimuli and the core's GDS
 make classify       # the whole classifier at the typical corner
 make test           # the tests of the measurement scripts and vectors
 make signoff        # signoff run on signoff/durvek.toml, every corner
+make layout         # the core's GDS from layout/core.py, into build/gds
 ```
 
-`make dcell-law` sweeps the distance cell at tt, ss_cold and ff_hot and
-rewrites the law tables in tests/cases; `make vectors` rebuilds the vector
+`make crossings` runs the short benches and classify at the crossing corners
+and rewrites doc/crossings.rst; `make classify-mismatch` runs classify over
+16 mismatch samples and rewrites doc/classify_mismatch.rst; `make
+layout-png` redraws doc/core_layout.png. All three are slow and run by
+hand.
+
+`make dcell-law` sweeps the distance cell on a row of the core at tt,
+ss_cold and ff_hot and rewrites the law tables in tests/cases; `make vectors` rebuilds the vector
 sets from them. Both are slow and are run by hand; their outputs are
 committed.
 
@@ -88,5 +110,6 @@ committed.
 | benches/ | ngspice decks, and the stimuli written by scripts/make_stimuli.py |
 | rtl/, tb/ | the sequencer, its d_cosim wrapper and its self-checking bench |
 | scripts/, tests/ | measurement scripts, vector and law generators, their tests; tests/cases holds the vectors and law tables, tests/faults the planted faults |
-| signoff/ | durvek.toml, the locked limits, pending |
-| doc/ | design review, design failures |
+| layout/ | klayout.db script that draws the core, and its renderer |
+| signoff/ | durvek.toml and core.toml, the locked limits, pending; crossings/ holds the crossing corners, outside CI |
+| doc/ | design review, design failures, mismatch budget, crossing runs, classification under mismatch, core layout picture |
