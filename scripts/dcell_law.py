@@ -4,14 +4,16 @@
 import argparse
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from crossings import CONFIG, load_config  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path("/opt/pdk/sky130A/libs.tech/combined")
-CONFIGS = [ROOT / "signoff" / "durvek.limits.toml", ROOT / "signoff" / "crossings" / "durvek.toml"]
 
 # the grid runs a little past 0.24 to 0.48 V because the 1 kOhm pin source lowers the divided level by 1%
 LOW_V = 0.23
@@ -27,19 +29,12 @@ class LawError(Exception):
     pass
 
 
-def read_corners(paths=CONFIGS):
-    """The corners of the signoff configurations, the locked ones first."""
-    corners = {}
-    for path in paths:
-        with open(path, "rb") as handle:
-            for corner in tomllib.load(handle).get("corner", []):
-                corners[corner["name"]] = {
-                    "process": corner["process"],
-                    "vdd": corner["vdd"],
-                    "temp": corner["temp"],
-                    "passives": corner.get("res", "typical"),
-                }
-    return corners
+def read_corners(config=CONFIG):
+    """The corners of the crossing configuration and of the signoff one it includes."""
+    corners, _, _ = load_config(config)
+    return {corner["name"]: {"process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
+                             "passives": corner.get("res", "typical")}
+            for corner in corners}
 
 
 def grid():
