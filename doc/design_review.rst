@@ -147,15 +147,14 @@ fixed-seed mismatch samples on eight further 4% dominance vectors.
      - serious
      - An offset budget from one mismatch bench per block in the
        decision path (doc/mismatch_budget.rst). The winner-take-all with
-       its input mirror dominates (sigma 5.3% of IB against a 4% gap).
-       Not fixed yet. A winner-take-all with source degeneration under
-       M7, M8 and T1 cut its offset to 0.98% and decided 157 of 160, but
-       slowed row settling past 50 ns at every corner, so it was not
-       kept.
+       its input mirror dominated (sigma 5.3% of IB against a 4% gap).
+       It now has source resistors under M7, M8 and T1 (1.12%), the cell
+       tails are w=16 l=4, and the input node capacitors are smaller
+       (items 15 to 17 below).
      - Project rows cell_offset, wta_offset, comparator_offset and
-       decision_mismatch (40 samples at tt, four crowded vectors).
-       decision_mismatch is unmet and listed in signoff/pending.
-       make classify-mismatch records 86 of 128 decisions right over 16
+       decision_mismatch (40 samples at tt, four crowded vectors):
+       decision_mismatch decides every sample right. make
+       classify-mismatch records 128 of 128 decisions right over 16
        samples (doc/classify_mismatch.rst).
    * - 13
      - divider_step took the row-bus level from the supply value, so at
@@ -168,4 +167,67 @@ fixed-seed mismatch samples on eight further 4% dominance vectors.
      - make crossings (doc/crossings.rst): divider_settling at most
        0.033 mV at the five crossings. Row divider_settling at the
        signoff corners.
+   * - 14
+     - At ff and 105 C the distance law collapses at the low end of the
+       input range: 0.054 uA at x = t with both pins at 0.6 V against
+       0.88 uA at 1.2 V, because the row bus (0.481 V) reaches the pair's
+       common source. Found in the crossing runs.
+     - serious
+     - M1 and its bias replica at w/l 80 (w=40 l=0.5) in weak inversion
+       hold the bus at 0.341 V at ff_hot. The node A capacitor grew to
+       0.39 pF to keep the row loop's phase margin.
+     - Law tables at all eight corners (make dcell-law): 0.805 and
+       0.925 uA at the two ends at ff_hot, and the vector gaps recomputed
+       by tests/test_vectors.py. make crossings (doc/crossings.rst).
+
+Review of the winner-take-all change
+------------------------------------
+
+The change to a degenerated winner-take-all (9 kOhm under M7 and M8, T1
+nfet_01v8_lvt w=20 l=1 over 7 kOhm, T2 w=40) was reviewed from the
+specification and the plan change alone. The review rebuilt the cell from
+the plan's sizes in its own decks, with a guessed reset switch and
+comparator, and ran mismatch on the winner-take-all alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 15
+     - At ss, -40 C, 1.71 V in the ripple trough, a winner at 20 uA leaves
+       M8 57 mV of VSD against 77 mV of vdsat. The winner-take-all loses
+       gain, and 5 of 40 mismatch samples miss a 0.8 uA gap there.
+     - serious
+     - A row cannot exceed IB less four cells at x = t, 16.6 uA at
+       ss_cold, and at 16 uA the review found the decision clean. The
+       margin at 16.6 uA was still only 17 mV, so T1's resistor went from
+       7 to 5 kOhm, which lowers vc and the winner node.
+     - Operating point of the wta_loop testbench in a scratch run at
+       ss_cold, vdd 1.66 V and ground at 25 mV, winner 16.6 uA: M8 has
+       0.136 V of VSD against 0.079 V of vdsat.
+       wta_step at ss_cold with ripple (crowded winner at 16 uA): 33 ns.
+   * - 16
+     - The plan's own decision_mismatch figure, 37 of 40 samples, misses
+       the project row, and the budget leaves out the dead band in which
+       neither of two near-tied cells trips its comparator.
+     - serious
+     - The three failing samples decided no winner. The cell tails went
+       to w=16 l=4 (cell offset at full difference 1.10 to 0.78% of IB)
+       and the input node capacitors to 0.13 pF, so a near tie splits
+       inside the 100 ns window.
+     - decision_mismatch: 40 of 40 samples decide all four crowded
+       vectors (row decision_mismatch, 40 samples at tt).
+   * - 17
+     - The offset budget is given at tt only. The review found the
+       winner-take-all's sigma 1.5 times larger at ss and -40 C.
+     - minor
+     - None. The mismatch rows are held at tt, where the specification
+       sets its fixed-seed runs. The figure at ss_cold is recorded.
+     - mismatch_wta at ss_cold over 40 samples: sigma 1.11% of IB
+       (doc/mismatch_budget.rst).
 

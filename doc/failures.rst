@@ -63,8 +63,8 @@ Winner-take-all and comparator
 
 Input mirror out of headroom
    M7 and M8 at w=12 l=2 needed 0.95 V of VSG at 16 uA at ss_cold against
-   the 0.78 V of the row budget. They are now w=40 l=1 and need 0.76 V at
-   1.635 V.
+   the 0.78 V of the row budget. They were made w=40 l=1, which needs
+   0.76 V at 1.635 V.
 
 Run voided by a print
    The wta_loop control block printed inner nodes that were not saved, and
@@ -75,6 +75,35 @@ Tie check marker inside the signal range
    The tie check marked a missing measure with a value below 0 V, but a low
    output follows the vss ripple down to -25 mV, so a good run could fail.
    The marker is now -100 V.
+
+A large T1 disturbed the rows
+   T1 was enlarged for matching (nfet_01v8_lvt w=40 l=1 with 6 kOhm, or
+   nfet_01v8 w=20 l=4). When a losing input node fell to ground, T1 of
+   that cell entered triode and its gate charge moved vc, and row_step
+   missed 1% settling (50 to 58 ns at tt). With the losing cell's T1 gate
+   held by an ideal source in a scratch run, row_step settled in 14 ns. T1
+   keeps 20 um2 of gate (w=20 l=1) and gets its matching from a source
+   resistor.
+
+Winner node out of headroom at ss and -40 C
+   15 kOhm under M7 and M8 together with a standard-VT T1 left M8 40 mV of
+   VSD at ss_cold, so the loop lost its gain and wta_step never settled for
+   the crowded case. The mirror resistors are 9 kOhm, T1 is an lvt device
+   with 5 kOhm, and T2 is w=40 for a lower VGS.
+
+Pedestal starved the weakest winner
+   A matched 4 uA pedestal subtracted at each input diode lowered the
+   current the mirrors compare, but the weakest winner of wta_step (4.8
+   against 4 uA) then reached the cells with 0.8 uA and never settled. The
+   pedestal was not kept.
+
+Near ties left no comparator high
+   With 0.29 pF on each input node, 3 of 40 mismatch samples of
+   decision_mismatch had one crowded vector with no comparator high when
+   the outputs were read. A rerun of one of them showed the winner's T2
+   at 4.9 uA, just over the 4.53 uA trip, 100 ns after release. The
+   degenerated cells have phase margin to spare, so the capacitors are now
+   0.13 pF and a near tie splits sooner.
 
 Sequencer
 ---------
@@ -109,6 +138,15 @@ Cascodes too far from a tap
    than 15 um from the p-tap strip. A second p-tap strip now runs over the
    lvt nfets.
 
+Latch-up spacing on the wide M1
+   M1 and its bias replica grew to w=40. Drawn as one 30 um device, its
+   n-diffusion lay more than 15 um from a p-tap (Magic LU.2, 18 errors).
+   Each is drawn as two 20 um halves.
+
+MIM spacing at the larger node A capacitor
+   The 14 um node A capacitors at the old 16 um pitch broke the MIM spacing
+   rules (KLayout capm.2b_a, Magic capm.11). The pitch is 18 um.
+
 Row buses coupled
    The first extraction put 17.6 fF between neighbouring row buses, which
    couples one row's settling into the next. The bus tracks were spaced
@@ -140,11 +178,24 @@ divider_step bus level from the supply
    1.71 V it held the cells at the slow corner's level. The bench now lets
    the core hold each row bus.
 
+Cell law collapsed at the low end at ff and 105 C
+   M1's VGS held the row bus at 0.481 V at ff_hot. With both pins at 0.6 V
+   (0.24 V divided) the pair's common source sat at 0.487 V, so the small
+   device had 6 mV of VSD and the cell gave 0.054 uA at x = t against
+   0.88 uA at the top of the range. M1 and its bias replica went from w/l
+   4 to 80 (w=40 l=0.5) in weak inversion, which holds the bus at 0.341 V
+   at ff_hot. The cell now gives 0.805 and 0.925 uA at the two ends.
+
+Wide M1 took the row loop's margin
+   The wider M1 raised its transconductance and put its gate capacitance
+   on the bus, and the row loop's phase margin at ff_hot and 80% input
+   fell to 49 to 58 deg. The node A capacitor went from 0.24 to 0.39 pF.
+
 Winner-take-all redesign slowed the row
-   A winner-take-all with resistor degeneration under M7, M8 and T1 and
-   wider mirrors, tried against its mismatch, loaded the row output and
-   slowed row settling from 11 to 51 to 69 ns (tt to ff_hot), over the
-   50 ns limit. It was not kept.
+   The first degenerated winner-take-all (10 kOhm under M7 and M8, T1 w=40
+   l=1 with 6 kOhm) slowed row settling to 51 to 69 ns (tt to ff_hot),
+   over the 50 ns limit, and was not kept. The cause was T1's size (see A
+   large T1 disturbed the rows).
 
 Mismatch testbenches
 --------------------

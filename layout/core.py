@@ -217,12 +217,13 @@ def build(path):
     core.box("nsdm", standard.left - 125, standard.bottom - 125, standard.right + 125, standard.top + 125)
 
     # lvt nfets
+    # m1 and its replica are drawn as two 20 um halves, since a 40 um diffusion reaches past the latch-up distance
     devices = []
     for row in range(4):
-        devices.append((4000, 1000, f"a{row}", f"sense{row}", "vss", 100))
+        devices += [(20000, 500, f"a{row}", f"sense{row}", "vss", 160)] * 2
         devices.append((20000, 500, f"out{row}", f"a{row}", f"in{row}", 160))
-    devices += [(4000, 1000, "vbnc", "vbnc", "nr", 100), (4000, 1000, "nr", "nr", "vss", 100),
-                (5000, 1000, "vbp", "vbnc", "nt1", 100), (5000, 1000, "vbpc", "vbnc", "np1", 100)]
+    devices += [(4000, 1000, "vbnc", "vbnc", "nr", 100)] + [(20000, 500, "nr", "nr", "vss", 160)] * 2
+    devices += [(5000, 1000, "vbp", "vbnc", "nt1", 100), (5000, 1000, "vbpc", "vbnc", "np1", 100)]
     nmos_end, lvt = core.section(end + SECTION_GAP - 1000, devices)
     core.box("nsdm", lvt.left - 125, lvt.bottom - 125, lvt.right + 125, lvt.top + 125)
     core.box("lvtn", lvt.left - 250, lvt.bottom - 250, lvt.right + 250, lvt.top + 250)
@@ -235,7 +236,7 @@ def build(path):
     p_start = nmos_end + SECTION_GAP
     devices = [(4000, 2000, f"a{row}", "vbpk", "vdd", 100) for row in range(4)]
     devices += [(5000, 2000, "vbpk", "vbpk", "vdd", 100), (4000, 2000, "vbnc", "vbpk", "vdd", 100),
-                (10000, 2000, "nt2", "vbp", "vdd", 100), (10000, 500, "vbp", "vbpc", "nt2", 160),
+                (20000, 4000, "nt2", "vbp", "vdd", 100), (10000, 500, "vbp", "vbpc", "nt2", 160),
                 (10000, 500, "vbpc", "vbpc", "np2", 160), (4000, 2000, "np2", "vbpc", "vdd", 100),
                 (8000, 8000, "vdd", "vbpk", "vdd", 100), (10000, 10000, "vdd", "vbp", "vdd", 100),
                 (10000, 10000, "vdd", "vbpc", "vdd", 100)]
@@ -243,7 +244,11 @@ def build(path):
     core.box("psdm", pmos.left - 125, pmos.bottom - 125, pmos.right + 125, pmos.top + 125)
     core.box("lvtn", pmos.left - 250, pmos.bottom - 250, pmos.right + 250, pmos.top + 250)
     core.tap_strip(p_start, p_end, "vdd", "nsdm")
-    core.box("nwell", p_start - 400, TAP_BOTTOM - 400, p_end + 400, pmos.top + 400)
+
+    # second tap over the pfets, since the 20 um tail replica reaches past the latch-up distance
+    top_tap = pmos.top + 1300
+    core.tap_strip(p_start, p_end, "vdd", "nsdm", top_tap)
+    core.box("nwell", p_start - 400, TAP_BOTTOM - 400, p_end + 400, top_tap + TAP_TOP - TAP_BOTTOM + 400)
 
     # channel, with the nets of the parts below it at the bottom
     order = ["vdd", "in0", "in1", "in2", "in3", "sense0", "sense1", "sense2", "sense3",
@@ -257,8 +262,8 @@ def build(path):
     parts_top = channel_bottom - 3000
     x = 4000
     for row in range(4):
-        core.connect(core.mim(x, parts_top, 11000, f"a{row}", "vss"), via2=True)
-        x += 16000
+        core.connect(core.mim(x, parts_top, 14000, f"a{row}", "vss"), via2=True)
+        x += 18000
     x = p_start
     strap_y = parts_top - 3000
     while not (core.is_free(x + 300, strap_y + 500, "iref") and core.is_free(x + 2900, strap_y + 500, "vbn")):

@@ -9,7 +9,9 @@ xm3d in vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=
 
 * regulating amplifier
 * sets the row bus at vgs1, low for the cells and above the vdsat of m3
-xm1 a sense vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* w/l 80 in weak inversion holds the bus near 0.34 V at ff and 105 C, 0.14 V under the
+* cell pair's source with both inputs at the low end, where w/l 4 left the small device no vsd
+xm1 a sense vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ik 4 uA, lvt and l=2 to stay saturated with node a near 1.3 V at ss
 xm4 a vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -18,7 +20,8 @@ xm4 a vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xm2 out a in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * dominant pole
-* about 0.24 pF, small enough for node a to slew back within the settling budget
-xca a vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* about 0.39 pF, which brings back the crossover that the wide m1 raises and still
+* lets node a slew back within the settling budget
+xca a vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 .ends

@@ -48,33 +48,34 @@ loads, and mismatch rows use 40 fixed-seed samples at tt.
 | Correct vectors of eight (4% gap), ripple on | at least 8 | 8 | every corner | extracted core |
 | Correct vectors of eight (4% gap), quiet supplies | at least 8 | 8 | every corner | extracted core |
 | Strobe to valid, ripple on | at most 250 ns | 200.2 ns | ss_cold | extracted core |
-| Row supply sensitivity, DC to 1 MHz | at most 2 uA/V | 0.38 uA/V | ss_cold, full distance | extracted core |
-| Row gain error, 0 to 80% of IB | at most 2% | 0.19% | ff_hot | extracted core |
-| Row 1% settling, both edges | at most 50 ns | 14.9 ns | tt | extracted core |
-| Row loop phase margin, 0 and 80% input | at least 60 deg | 77.3 deg | tt, 80% | extracted core |
-| Winner-take-all phase margin, 4 and 16 uA | at least 45 deg | 58.5 deg | ff_hot, 16 uA | schematic |
-| Row output sigma at zero input, 40 samples | at most 0.667% of IB | 0.30% of IB | tt | extracted core |
-| Supply current over an evaluation | at most 0.5 mA | 0.29 mA | tt | extracted core |
-| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.030 mV | tt | extracted core |
-| Winner-take-all release to settled comparators | at most 100 ns | 51.8 ns | ff_hot | schematic |
+| Row supply sensitivity, DC to 1 MHz | at most 2 uA/V | 0.33 uA/V | ss_cold, full distance | extracted core |
+| Row gain error, 0 to 80% of IB | at most 2% | 0.11% | ff_hot | extracted core |
+| Row 1% settling, both edges | at most 50 ns | 38.7 ns | ss_cold | extracted core |
+| Row loop phase margin, 0 and 80% input | at least 60 deg | 67.6 deg | ff_hot, 80% | extracted core |
+| Winner-take-all phase margin, 4 and 16 uA | at least 45 deg | 58.1 deg | ff_hot, 4 uA | schematic |
+| Row output sigma at zero input, 40 samples | at most 0.667% of IB | 0.29% of IB | tt | extracted core |
+| Supply current over an evaluation | at most 0.5 mA | 0.28 mA | tt | extracted core |
+| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.020 mV | ff_hot | extracted core |
+| Winner-take-all release to settled comparators | at most 100 ns | 37.5 ns | ff_hot | schematic |
 | Comparators high on a tie at 16 uA | at most 0 | 0 | every corner | schematic |
-| Cell offset, two rows of four, sigma | at most 1.2% of IB | 0.93% of IB | tt, full difference | extracted core |
-| Winner-take-all offset with input mirror, sigma | at most 6.5% of IB | 5.26% of IB | tt | schematic |
+| Cell offset, two rows of four, sigma | at most 1.2% of IB | 0.90% of IB | tt, full difference | extracted core |
+| Winner-take-all offset with input mirror, sigma | at most 1.5% of IB | 1.12% of IB | tt | schematic |
 | Comparator trip, sigma | at most 1.8% of IB | 1.42% of IB | tt | schematic |
-| Crowded vectors right in every mismatch sample | at least 4 of 4 | 1 of 4 | tt, 39 of 40 samples short | extracted core |
+| Crowded vectors right in every mismatch sample | at least 4 of 4 | 4 of 4 | tt, every one of 40 samples | extracted core |
 
 The core's own configuration (signoff/core.toml) ends SIGNOFF PASS: zero
 DRC errors in KLayout and Magic, an LVS match, and
-core_row_supply_sensitivity at most 0.38 uA/V on the extraction. The rows
+core_row_supply_sensitivity at most 0.33 uA/V on the extraction. The rows
 from divider error down are the project's own, from the design review
 (doc/design_review.rst). The three offset rows guard the mismatch budget
-(doc/mismatch_budget.rst) against regression; the winner-take-all's
-offset is the one that decides the outcome, and decision_mismatch is
-unmet (signoff/pending). Over 16 mismatch samples with ripple, classify
-decided 86 of 128 vectors right (doc/classify_mismatch.rst). The runs at
-the crossings of the supply, temperature and process ranges are in
-doc/crossings.rst. The behavioural model, the sequencer's logic bench and
-flow are not built yet; signoff/pending lists them.
+(doc/mismatch_budget.rst) against regression, and decision_mismatch holds
+the decision of four crowded vectors through the whole analog path in
+every one of 40 mismatch samples. Over 16 mismatch samples with ripple,
+classify decided 128 of 128 vectors right (doc/classify_mismatch.rst).
+The runs at the crossings of the supply, temperature and process ranges
+are in doc/crossings.rst, where every row is met. The behavioural model,
+the sequencer's logic bench and flow are not built yet; signoff/pending
+lists them.
 
 ## Building and running
 
@@ -97,8 +98,9 @@ and rewrites doc/crossings.rst; `make classify-mismatch` runs classify over
 layout-png` redraws doc/core_layout.png. All three are slow and run by
 hand.
 
-`make dcell-law` sweeps the distance cell on a row of the core at tt,
-ss_cold and ff_hot and rewrites the law tables in tests/cases; `make vectors` rebuilds the vector
+`make dcell-law` sweeps the distance cell on a row of the core at the
+three signoff corners and the five crossings and rewrites the law tables
+in tests/cases; `make vectors` rebuilds the vector
 sets from them. Both are slow and are run by hand; their outputs are
 committed.
 
