@@ -2,7 +2,6 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 VECTORS := tests/cases/vectors_4pct.csv
 CORNERS := tt ss_cold ff_hot
-LAW_CORNERS := $(CORNERS) ff_low_hot ss_low_hot ss_high_cold ss_cold_passives_low ff_hot_passives_high
 
 .PHONY: all rtl stimuli layout layout-png vectors dcell-law crossings test classify classify-mismatch signoff clean
 
@@ -37,7 +36,7 @@ doc/core_layout.png: build/gds/core.gds layout/render.py
 
 # slow: one ngspice sweep of the distance cell a corner, crossings included
 dcell-law:
-	for corner in $(LAW_CORNERS); do $(PYTHON) scripts/dcell_law.py $$corner || exit 1; done
+	$(PYTHON) scripts/dcell_law.py
 
 vectors:
 	$(PYTHON) scripts/make_vectors.py

@@ -158,30 +158,24 @@ def write_table(path, title, rows):
             handle.write(f"{x_level:.3f},{t_level:.3f},{value:.5f}\n")
 
 
-def main():
-    corners = read_corners()
-    parser = argparse.ArgumentParser()
-    parser.add_argument("corner", choices=sorted(corners))
-    parser.add_argument("--out", type=Path)
-    args = parser.parse_args()
-
-    folder = ROOT / "build" / "dcell_law" / args.corner
+def sweep(corner, corners, out=None):
+    folder = ROOT / "build" / "dcell_law" / corner
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("sweep_*.txt"):
         old.unlink()
     levels = grid()
-    (folder / "law.sp").write_text(deck(args.corner, levels, corners))
+    (folder / "law.sp").write_text(deck(corner, levels, corners))
     run = subprocess.run(["ngspice", "-b", "law.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "law.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        sys.exit(f"ngspice failed at {args.corner}, see {folder / 'law.log'}")
+        sys.exit(f"ngspice failed at {corner}, see {folder / 'law.log'}")
 
     try:
         rows, bus = table(folder, levels)
     except LawError as error:
         sys.exit(str(error))
-    out = args.out or ROOT / "tests" / "cases" / f"dcell_law_{args.corner}.csv"
-    title = describe(args.corner, corners[args.corner], bus)
+    out = out or ROOT / "tests" / "cases" / f"dcell_law_{corner}.csv"
+    title = describe(corner, corners[corner], bus)
     write_table(out, title, rows)
 
     balanced = [value for x_level, t_level, value in rows if x_level == t_level]
@@ -189,6 +183,23 @@ def main():
             if abs(abs(x_level - t_level) - FULL_DIFFERENCE_V) < 1e-6]
     print(f"{title}; {min(balanced):.3f} to {max(balanced):.3f} uA at x = t, "
           f"{min(full):.3f} to {max(full):.3f} uA at |x - t| = {FULL_DIFFERENCE_V} V")
+
+
+def main():
+    corners = read_corners()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corner", nargs="*",
+                        help=f"one of {', '.join(sorted(corners))}; default: all of them")
+    parser.add_argument("--out", type=Path, help="only with a single corner")
+    args = parser.parse_args()
+    chosen = args.corner or list(corners)
+    unknown = sorted(set(chosen) - set(corners))
+    if unknown:
+        parser.error(f"unknown corner {', '.join(unknown)}")
+    if args.out and len(chosen) != 1:
+        parser.error("--out needs exactly one corner")
+    for corner in chosen:
+        sweep(corner, corners, args.out)
 
 
 if __name__ == "__main__":
