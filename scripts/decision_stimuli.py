@@ -7,8 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from make_stimuli import (EDGE_NS, FEATURES, TEMPLATES, driven_input,  # noqa: E402
-                          level_pwl, read_vectors, step_points)
+from make_stimuli import EDGE_NS, driven_input, read_vectors, vector_inputs  # noqa: E402
 
 FIRST_VECTOR_NS = 20.0
 RESET_DELAY_NS = 20.0
@@ -59,15 +58,7 @@ def stimuli(vectors, source):
         lines.append(f".csparam sample{k}={row[3] * 1e-9:.6e} winner{k}={vector['winner']}")
     lines.append("")
 
-    initial = vectors[-1]
-    for j in range(FEATURES):
-        levels = [v["x"][j] for v in vectors]
-        lines += driven_input(f"x{j}", level_pwl(step_points(levels, changes, initial["x"][j])))
-    for i in range(TEMPLATES):
-        for j in range(FEATURES):
-            levels = [v["t"][i][j] for v in vectors]
-            points = step_points(levels, changes, initial["t"][i][j])
-            lines += driven_input(f"t{i}{j}", level_pwl(points))
+    lines += vector_inputs(vectors, changes)
     lines.append("")
     lines += driven_input("wta_reset", reset_pwl(rows))
     return "\n".join(lines) + "\n"

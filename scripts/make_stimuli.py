@@ -127,6 +127,20 @@ def driven_input(name, source):
     ]
 
 
+def vector_inputs(vectors, times):
+    """Feature and template pins stepping to each vector at its time, from the last vector's levels."""
+    initial = vectors[-1]
+    lines = []
+    for j in range(FEATURES):
+        levels = [v["x"][j] for v in vectors]
+        lines += driven_input(f"x{j}", level_pwl(step_points(levels, times, initial["x"][j])))
+    for i in range(TEMPLATES):
+        for j in range(FEATURES):
+            levels = [v["t"][i][j] for v in vectors]
+            lines += driven_input(f"t{i}{j}", level_pwl(step_points(levels, times, initial["t"][i][j])))
+    return lines
+
+
 def stimuli(vectors, ripple):
     count = len(vectors)
     times = strobe_times(count)
@@ -147,16 +161,7 @@ def stimuli(vectors, ripple):
         lines.append("vground vss 0 0")
 
     lines.append("")
-    initial = vectors[-1]
-    for j in range(FEATURES):
-        levels = [v["x"][j] for v in vectors]
-        source = level_pwl(step_points(levels, times, initial["x"][j]))
-        lines += driven_input(f"x{j}", source)
-    for i in range(TEMPLATES):
-        for j in range(FEATURES):
-            levels = [v["t"][i][j] for v in vectors]
-            source = level_pwl(step_points(levels, times, initial["t"][i][j]))
-            lines += driven_input(f"t{i}{j}", source)
+    lines += vector_inputs(vectors, times)
 
     lines.append("")
     half = CLOCK_PERIOD_NS / 2 - EDGE_NS
