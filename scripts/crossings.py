@@ -175,10 +175,13 @@ def block_sums(root=ROOT):
 def gap_lines(crossings, root=ROOT):
     """Smallest vector gap of each set under each crossing's cell law."""
     sys.path.insert(0, str(root / "scripts"))
+    import make_stimuli
     import make_vectors
     lines = []
     for name, rule in make_vectors.SETS.items():
-        vectors = read_vector_file(root / "tests" / "cases" / name)
+        vectors = [dict(vector, x=[round(1000 * v) for v in vector["x"]],
+                        t=[[round(1000 * v) for v in template] for template in vector["t"]])
+                   for vector in make_stimuli.read_vectors(root / "tests" / "cases" / name)]
         for corner in crossings:
             law = make_vectors.read_law(root / "tests" / "cases" / f"dcell_law_{corner}.csv")
             smallest = min(
@@ -205,15 +208,6 @@ def law_lines(corners, root=ROOT):
         low, high, full = (float(law.at_pins(x, t)) for x, t in ((0.6, 0.6), (1.2, 1.2), (0.6, 1.2)))
         lines.append((corner, bus, low, high, full))
     return lines
-
-
-def read_vector_file(path):
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
-    return [{"name": row["name"],
-             "x": [round(1000 * float(row[f"x{k}"])) for k in range(4)],
-             "t": [[round(1000 * float(row[f"t{i}{k}"])) for k in range(4)] for i in range(4)],
-             "winner": int(row["winner"])} for row in rows]
 
 
 def list_table(header, rows, widths=None):
