@@ -208,3 +208,39 @@ Parameters read as variables
 Measure on a quoted expression
    ``meas find`` on a quoted expression failed with "no such vector". The
    expression is now made a vector with ``let`` first.
+
+Behavioural model
+-----------------
+
+Row intercept 0.14 uA low
+   The 10 MOhm that sits beside the bench current source fed the row bus
+   outside the meter, so the fitted intercept lost 0.14 uA. The resistor
+   now sits across the source, ahead of the meter. benches/row_dc.sp keeps
+   the old placing, which affects only its printed iout_zero_ua and not
+   the gain it judges.
+
+Model 0.06 uA high at ff_hot
+   With their tails off, as in row_dc, the row's cells each drained about
+   0.015 uA from the bus through the pair at 105 C. The row sweep now keeps
+   the cells on at x = t and meters their current as part of the input.
+
+Shared reference halved the bias
+   One parameter deck drove two cores from one iref source. Each core now
+   has its own source.
+
+Decision at once on the first release
+   The model's settled flag started high, so win rose as soon as the
+   first reset fell. Every edge of wta_reset now clears the flag before
+   the decision delay starts.
+
+Icarus string handling
+   Icarus 13 has no associative arrays and miscompiled string arrays and
+   ``case`` on a string inside an automatic task, which first showed as
+   operand width errors and a false report of missing names. Table names
+   are now looked up through an integer-indexed function and compared in
+   an if-else chain.
+
+Power-on reset missed in the logic bench
+   A reset net declared with an initial 0 gives no falling edge, so the
+   asynchronous reset waited for the first clock edge and the first check
+   at 2 ns failed. The bench now drives rst_n from X to 0 at 1 ns.

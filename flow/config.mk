@@ -1,0 +1,27 @@
+export DESIGN_NAME = sequencer
+export DESIGN_NICKNAME = sequencer
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(DURVEK_ROOT)/rtl/sequencer.sv
+export SDC_FILE = $(DURVEK_ROOT)/flow/constraint.sdc
+
+# the flow unsets SDC_FILE before POST_CTS_TCL runs
+export DURVEK_SDC = $(SDC_FILE)
+
+# timing repair at both ends of the supply and temperature range
+SKY130HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.15
+
+# repair runs after the tree, once the SDC is read again with a propagated clock
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(DURVEK_ROOT)/flow/post_cts.tcl
+
+# a die of about 60 cells still has to span two met4 and met5 power stripes
+export DIE_AREA = 0 0 80 80
+export CORE_AREA = 5 5 75 75
+export PLACE_DENSITY = 0.5
+
+export OR_SEED = 1

@@ -1,0 +1,464 @@
+`timescale 1ns / 1ps
+
+module durvek_tb;
+
+    localparam real PERIOD_NS = 20.0;
+    localparam real STROBE_TO_VALID_NS = 250.0;
+    localparam int MAX_VECTORS = 64;
+    localparam int WATCHDOG_CYCLES = 4000;
+
+    real        vdd = 1.8;
+    real        x [0:3];
+    real        t [0:15];
+    real        row_offset_ua [0:3];
+    real        comparator_offset_ua [0:3];
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       strobe = 1'b0;
+    logic [1:0] index;
+    logic       valid;
+    logic       no_winner;
+    logic       wta_reset;
+    logic [3:0] win;
+    real        row_ua [0:3];
+
+    int checks = 0;
+    int failures = 0;
+
+    // from the parameter table
+    real wta_tail_ua;
+    real comparator_trip_ua;
+    real decision_delay_ns;
+
+    // vectors from the file, twenty pins each
+    int  vector_count = 0;
+    real vector_pins [0:MAX_VECTORS*20-1];
+    int  vector_winner [0:MAX_VECTORS-1];
+    string vector_name [0:MAX_VECTORS-1];
+
+    // event times
+    int      reset_pulses = 0;
+    realtime reset_rise = 0.0;
+    realtime reset_fall = 0.0;
+    realtime strobe_rise = 0.0;
+    realtime valid_rise = 0.0;
+    realtime win_change = 0.0;
+    bit      win_changed = 1'b0;
+
+    durvek_model dut (
+        .vdd(vdd),
+        .x(x),
+        .t(t),
+        .row_offset_ua(row_offset_ua),
+        .comparator_offset_ua(comparator_offset_ua),
+        .clk(clk),
+        .rst_n(rst_n),
+        .strobe(strobe),
+        .index(index),
+        .valid(valid),
+        .no_winner(no_winner),
+        .wta_reset(wta_reset),
+        .win(win),
+        .row_ua(row_ua)
+    );
+
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+
+    always @(posedge wta_reset) begin
+        reset_pulses++;
+        reset_rise = $realtime;
+    end
+
+    always @(negedge wta_reset) begin
+        reset_fall = $realtime;
+        win_changed = 1'b0;
+    end
+
+    always @(win)
+        if (wta_reset === 1'b0 && !win_changed) begin
+            win_changed = 1'b1;
+            win_change = $realtime;
+        end
+
+    always @(posedge valid) valid_rise = $realtime;
+
+    task automatic check(input bit condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0t: %s", $realtime, what);
+        end
+    endtask
+
+    // the winner-take-all must be quiet while it is reset
+    always @(posedge clk) begin
+        #1;
+        if (wta_reset === 1'b1)
+            check(win === 4'b0000, $sformatf("win %b while wta_reset is high", win));
+    end
+
+    initial begin
+        repeat (WATCHDOG_CYCLES) @(posedge clk);
+        $fatal(1, "durvek_tb: no end after %0d cycles", WATCHDOG_CYCLES);
+    end
+
+    // parameter table and vector file
+
+    task automatic read_table();
+        string path;
+        string line;
+        string name;
+        real value;
+        int handle;
+        int found;
+        if (!$value$plusargs("params=%s", path))
+            $fatal(1, "durvek_tb: no +params=PATH given");
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "durvek_tb: cannot open %s", path);
+        found = 0;
+        while ($fgets(line, handle) != 0) begin
+            name = "";
+            if ($sscanf(line, "%s %f", name, value) != 2 || name[0] == "#")
+                continue;
+            if (name == "wta_tail_ua") begin
+                wta_tail_ua = value;
+                found++;
+            end else if (name == "comparator_trip_ua") begin
+                comparator_trip_ua = value;
+                found++;
+            end else if (name == "decision_delay_ns") begin
+                decision_delay_ns = value;
+                found++;
+            end
+        end
+        $fclose(handle);
+        if (found != 3)
+            $fatal(1, "durvek_tb: %s lacks wta_tail_ua, comparator_trip_ua or decision_delay_ns", path);
+    endtask
+
+    // lines are name,x0..x3,t00..t33,winner after a comment and a header
+    task automatic read_vectors();
+        string path;
+        string line;
+        string field;
+        int handle;
+        int start;
+        int column;
+        if (!$value$plusargs("vectors=%s", path))
+            $fatal(1, "durvek_tb: no +vectors=PATH given");
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "durvek_tb: cannot open %s", path);
+        while ($fgets(line, handle) != 0) begin
+            while (line.len() > 0 && (line[line.len()-1] == "\n" || line[line.len()-1] == "\r"))
+                line = line.substr(0, line.len() - 2);
+            if (line.len() == 0 || line[0] == "#" || line.substr(0, 4) == "name,")
+                continue;
+            if (vector_count == MAX_VECTORS)
+                $fatal(1, "durvek_tb: more than %0d vectors in %s", MAX_VECTORS, path);
+            start = 0;
+            column = 0;
+            for (int position = 0; position <= line.len(); position++)
+                if (position == line.len() || line[position] == ",") begin
+                    field = line.substr(start, position - 1);
+                    if (column == 0)
+                        vector_name[vector_count] = field;
+                    else if (column <= 20)
+                        vector_pins[vector_count*20 + column - 1] = field.atoreal();
+                    else if (column == 21)
+                        vector_winner[vector_count] = field.atoi();
+                    column++;
+                    start = position + 1;
+                end
+            if (column != 22)
+                $fatal(1, "durvek_tb: %s has %0d fields in: %s", path, column, line);
+            vector_count++;
+        end
+        $fclose(handle);
+        if (vector_count == 0)
+            $fatal(1, "durvek_tb: no vectors in %s", path);
+    endtask
+
+    // stimulus
+
+    task automatic apply_vector(input int number);
+        for (int j = 0; j < 4; j++)
+            x[j] = vector_pins[number*20 + j];
+        for (int k = 0; k < 16; k++)
+            t[k] = vector_pins[number*20 + 4 + k];
+    endtask
+
+    // features at mid-range; each template row is either on them or 0.3 V away on every feature
+    task automatic apply_rows(input bit [3:0] near);
+        for (int j = 0; j < 4; j++)
+            x[j] = 0.9;
+        for (int i = 0; i < 4; i++)
+            for (int j = 0; j < 4; j++)
+                t[4*i + j] = near[i] ? 0.9 : 0.6;
+    endtask
+
+    task automatic clear_offsets();
+        for (int k = 0; k < 4; k++) begin
+            row_offset_ua[k] = 0.0;
+            comparator_offset_ua[k] = 0.0;
+        end
+    endtask
+
+    // inputs change 2 ns after a rising edge
+    task automatic next_edge();
+        @(posedge clk);
+        #2;
+    endtask
+
+    task automatic idle(input int count);
+        repeat (count) next_edge();
+    endtask
+
+    task automatic launch(output realtime sample_edge);
+        strobe = 1'b1;
+        strobe_rise = $realtime;
+        @(posedge clk);
+        sample_edge = $realtime;
+        #2;
+        strobe = 1'b0;
+    endtask
+
+    // expected is the winning row, or -1 when no_winner must be set
+    task automatic evaluate(input int expected, input string label);
+        realtime sample_edge;
+        realtime capture_edge;
+        int pulses;
+        pulses = reset_pulses;
+        launch(sample_edge);
+        capture_edge = sample_edge + 7 * PERIOD_NS;
+
+        check(wta_reset === 1'b1, {label, ": wta_reset rises at the sampling edge"});
+        check(valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
+              {label, ": a new strobe clears index, valid and no_winner"});
+        next_edge();
+        check(wta_reset === 1'b1, {label, ": wta_reset held through the second cycle"});
+        next_edge();
+        check(wta_reset === 1'b0, {label, ": wta_reset released two cycles after sampling"});
+        check(reset_fall - reset_rise > 2 * PERIOD_NS - 0.01 && reset_fall - reset_rise < 2 * PERIOD_NS + 0.01,
+              $sformatf("%s: wta_reset high for %.2f ns", label, reset_fall - reset_rise));
+        check(capture_edge - reset_fall > decision_delay_ns,
+              $sformatf("%s: capture %.1f ns after release, decision delay %.1f ns", label,
+                        capture_edge - reset_fall, decision_delay_ns));
+        repeat (6) begin
+            next_edge();
+            check(valid === 1'b0, {label, ": valid low before the output edge"});
+        end
+        next_edge();
+
+        check(valid === 1'b1, {label, ": valid nine cycles after sampling"});
+        check(valid_rise - sample_edge < 9 * PERIOD_NS + 0.01,
+              $sformatf("%s: valid %.1f ns after the sampling edge", label, valid_rise - sample_edge));
+        check(valid_rise - strobe_rise <= STROBE_TO_VALID_NS,
+              $sformatf("%s: strobe to valid %.1f ns", label, valid_rise - strobe_rise));
+        check(reset_pulses == pulses + 1, $sformatf("%s: %0d wta_reset pulses for one strobe", label,
+                                                    reset_pulses - pulses));
+        if (expected < 0) begin
+            check(no_winner === 1'b1, $sformatf("%s: no_winner set, win %b", label, win));
+        end else begin
+            check(no_winner === 1'b0, $sformatf("%s: no_winner clear, win %b", label, win));
+            check(index === expected[1:0], $sformatf("%s: index %0d, expected %0d", label, index, expected));
+            check(win_changed && win_change >= reset_fall + decision_delay_ns - 0.001,
+                  $sformatf("%s: comparators settle %.1f ns after release", label, win_change - reset_fall));
+            check(win_changed && win_change < capture_edge,
+                  $sformatf("%s: comparators settle before the capture edge", label));
+        end
+    endtask
+
+    // outputs must not move for count cycles while the inputs change
+    task automatic hold_outputs(input int count, input string label);
+        logic [1:0] held_index;
+        logic held_valid;
+        logic held_no_winner;
+        held_index = index;
+        held_valid = valid;
+        held_no_winner = no_winner;
+        for (int cycle = 0; cycle < count; cycle++) begin
+            apply_rows(4'b0001 << (cycle % 4));
+            next_edge();
+            check(index === held_index && valid === held_valid && no_winner === held_no_winner,
+                  $sformatf("%s: outputs held between strobes, cycle %0d", label, cycle));
+        end
+    endtask
+
+    task automatic reset_for(input int count);
+        rst_n = 1'b0;
+        idle(count);
+        rst_n = 1'b1;
+    endtask
+
+    initial begin : cases
+        realtime sample_edge;
+        int pulses;
+        string label;
+
+        $timeformat(-9, 1, " ns", 0);
+        read_table();
+        read_vectors();
+        clear_offsets();
+        apply_rows(4'b0001);
+
+        // power-up reset, asserted after time 0 so that its falling edge is seen
+        #1;
+        rst_n = 1'b0;
+        #1;
+        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
+              "outputs cleared during reset");
+        idle(2);
+        rst_n = 1'b1;
+        idle(2);
+        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
+              "outputs cleared after reset");
+
+        // one clear winner per row
+        for (int row = 0; row < 4; row++) begin
+            apply_rows(4'b0001 << row);
+            evaluate(row, $sformatf("clear row %0d", row));
+            idle(2);
+        end
+
+        // vectors from the file, back to back
+        for (int number = 0; number < vector_count; number++) begin
+            apply_vector(number);
+            evaluate(vector_winner[number], vector_name[number]);
+        end
+
+        // index and flags held between strobes
+        apply_rows(4'b0100);
+        evaluate(2, "before the hold");
+        hold_outputs(20, "winner held");
+
+        // a tie of two rows leaves both comparators low
+        apply_rows(4'b0110);
+        evaluate(-1, "tie of rows 1 and 2");
+        check(win === 4'b0000, $sformatf("tie: no comparator high, win %b", win));
+        hold_outputs(10, "no_winner held");
+
+        // every row equal
+        apply_rows(4'b1111);
+        evaluate(-1, "four rows equal");
+        check(win === 4'b0000, $sformatf("four rows equal: no comparator high, win %b", win));
+
+        // trips lowered below the shared current, so two comparators are high at a tie
+        apply_rows(4'b1001);
+        comparator_offset_ua[0] = wta_tail_ua / 2.0 - comparator_trip_ua - 1.0;
+        comparator_offset_ua[3] = wta_tail_ua / 2.0 - comparator_trip_ua - 1.0;
+        evaluate(-1, "tie with lowered trips");
+        check(win === 4'b1001, $sformatf("tie with lowered trips: comparators 0 and 3 high, win %b", win));
+        clear_offsets();
+
+        // the comparators are sampled at the seventh edge, so a later change of the inputs is too late
+        apply_rows(4'b0100);
+        launch(sample_edge);
+        idle(7);
+        apply_rows(4'b0001);
+        idle(2);
+        check(valid === 1'b1 && index === 2'd2 && no_winner === 1'b0,
+              $sformatf("inputs changed after the capture edge: index %0d", index));
+
+        // a new strobe clears the decision it finds
+        apply_rows(4'b1000);
+        evaluate(3, "decision before the next strobe");
+        check(valid === 1'b1, "valid set before the next strobe");
+        apply_rows(4'b0010);
+        evaluate(1, "next strobe");
+
+        // a strobe held high starts one evaluation
+        apply_rows(4'b0001);
+        pulses = reset_pulses;
+        strobe = 1'b1;
+        strobe_rise = $realtime;
+        idle(30);
+        check(reset_pulses == pulses + 1, $sformatf("held strobe: %0d wta_reset pulses", reset_pulses - pulses));
+        check(valid === 1'b1 && index === 2'd0 && no_winner === 1'b0, "held strobe: one decision");
+        check(valid_rise - strobe_rise <= STROBE_TO_VALID_NS,
+              $sformatf("held strobe: strobe to valid %.1f ns", valid_rise - strobe_rise));
+        strobe = 1'b0;
+        idle(3);
+        check(valid === 1'b1 && index === 2'd0, "held strobe: decision kept when strobe falls");
+
+        // a strobe during the evaluation restarts it, and the later vector decides
+        apply_rows(4'b0001);
+        pulses = reset_pulses;
+        launch(sample_edge);
+        idle(2 + int'($ceil((decision_delay_ns + 1.0) / PERIOD_NS)));
+        check(win === 4'b0001, $sformatf("restart: first evaluation under way, win %b", win));
+        apply_rows(4'b1000);
+        evaluate(3, "restart during the evaluation");
+        check(reset_pulses == pulses + 2, "restart: wta_reset pulses again");
+
+        // strobes on alternate cycles keep restarting the reset
+        apply_rows(4'b0100);
+        pulses = reset_pulses;
+        launch(sample_edge);
+        for (int repeat_count = 0; repeat_count < 3; repeat_count++) begin
+            next_edge();
+            check(wta_reset === 1'b1 && valid === 1'b0, "repeated strobes: still in reset");
+            launch(sample_edge);
+        end
+        next_edge();
+        check(wta_reset === 1'b1, "repeated strobes: wta_reset held through the last start");
+        next_edge();
+        check(wta_reset === 1'b0, "repeated strobes: wta_reset released two cycles after the last start");
+        idle(6);
+        check(valid === 1'b0, "repeated strobes: no early decision");
+        next_edge();
+        check(valid === 1'b1 && index === 2'd2 && no_winner === 1'b0, "repeated strobes: one decision");
+        check(valid_rise - sample_edge < 9 * PERIOD_NS + 0.01, "repeated strobes: valid nine cycles after the last start");
+        check(reset_pulses == pulses + 1, "repeated strobes: one wta_reset pulse");
+
+        // reset during the winner-take-all reset
+        apply_rows(4'b0010);
+        launch(sample_edge);
+        #5;
+        rst_n = 1'b0;
+        #1;
+        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
+              "reset in the wta_reset phase clears the outputs");
+        idle(2);
+        rst_n = 1'b1;
+        idle(12);
+        check(valid === 1'b0 && wta_reset === 1'b0, "no decision after a reset in the wta_reset phase");
+
+        // reset during the evaluation
+        evaluate(1, "before the reset in the evaluation");
+        pulses = reset_pulses;
+        launch(sample_edge);
+        idle(4);
+        #5;
+        rst_n = 1'b0;
+        #1;
+        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
+              "reset in the evaluation clears the outputs");
+        idle(2);
+        rst_n = 1'b1;
+        idle(12);
+        check(valid === 1'b0 && reset_pulses == pulses + 1, "no decision after a reset in the evaluation");
+        evaluate(1, "first strobe after the reset in the evaluation");
+
+        // reset while a decision is held
+        apply_rows(4'b1000);
+        evaluate(3, "before the reset of a held decision");
+        #5;
+        rst_n = 1'b0;
+        #1;
+        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
+              "reset clears a held decision");
+        idle(2);
+        rst_n = 1'b1;
+        idle(2);
+        apply_rows(4'b0100);
+        evaluate(2, "first strobe after the reset of a held decision");
+
+        check(checks > 0, "checks were made");
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -41,7 +41,13 @@ signoff/core.toml in continuous integration, worst over the corners tt
 (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C). The core
 (row amplifiers and bias) is simulated from its layout as Magic extracts
 it. Every other block is simulated from its schematic with estimated wire
-loads, and mismatch rows use 40 fixed-seed samples at tt.
+loads, and mismatch rows use 40 fixed-seed samples at tt. The model rows
+compare the real-number model with those transistors at each corner. The
+logic and flow rows run once, since RTL has no process corner and the
+flow times its own slow and fast Liberty corners. signoff's own table
+labels every row of signoff/durvek.toml as met on the schematic; the
+netlist of each run (cells.spice in its folder) shows the core as Magic
+extracts it, so the source column here follows the netlist.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -62,6 +68,14 @@ loads, and mismatch rows use 40 fixed-seed samples at tt.
 | Winner-take-all offset with input mirror, sigma | at most 1.5% of IB | 1.12% of IB | tt | schematic |
 | Comparator trip, sigma | at most 1.8% of IB | 1.42% of IB | tt | schematic |
 | Crowded vectors right in every mismatch sample | at least 4 of 4 | 4 of 4 | tt, every one of 40 samples | extracted core |
+| Model against transistors on row output current | at most 3% of IB | 0.043% of IB | ff_hot | model against extracted core |
+| Vectors where model and transistors name different winners | at most 0 | 0 | every corner | model against extracted core |
+| 1.5% vectors right on the model (stretch) | at least 8 | 8 | every corner | model |
+| Failed checks of the logic bench around the model | at most 0 | 0 of 572 | once | RTL and model |
+| Unknown outputs after reset in Icarus | at most 0 | 0 | once | RTL |
+| Routing violations of the sequencer | at most 0 | 0 | once | routed layout |
+| Worst slack, slow corner, 5% derate | at least 0 ns | 0.878 ns (hold) | ss, 100 C, 1.60 V | routed layout |
+| Worst slack, fast corner, 5% derate | at least 0 ns | 0.149 ns (hold) | ff, -40 C, 1.95 V | routed layout |
 
 The core's own configuration (signoff/core.toml) ends SIGNOFF PASS: zero
 DRC errors in KLayout and Magic, an LVS match, and
@@ -73,9 +87,14 @@ the decision of four crowded vectors through the whole analog path in
 every one of 40 mismatch samples. Over 16 mismatch samples with ripple,
 classify decided 128 of 128 vectors right (doc/classify_mismatch.rst).
 The runs at the crossings of the supply, temperature and process ranges
-are in doc/crossings.rst, where every row is met. The behavioural model,
-the sequencer's logic bench and flow are not built yet; signoff/pending
-lists them.
+are in doc/crossings.rst, where every row is met. The behavioural model (model/durvek_model.sv) takes its parameters from
+block simulations that the model bench makes at each corner, and agrees
+with the transistors on every row output of the eight 4% vectors. The
+logic bench (tb/durvek_tb.sv) runs the sequencer's RTL around the model,
+and the flow row comes from the kit's stock OpenROAD flow on sky130hd
+(flow/run_flow.sh). doc/datasheet.md gathers the figures and curves, and
+doc/model_records.rst holds the decision against the distance gap and the
+yield under the mismatch budget, both run on the model.
 
 ## Building and running
 
@@ -90,7 +109,17 @@ make classify       # the whole classifier at the typical corner
 make test           # the tests of the measurement scripts and vectors
 make signoff        # signoff run on signoff/durvek.toml, every corner
 make layout         # the core's GDS from layout/core.py, into build/gds
+make logic          # the logic bench and reset test in Icarus
+make flow           # the stock OpenROAD flow on the sequencer, into build/flow
 ```
+
+`make model-params` runs the model bench at the three corners and rewrites
+the parameter tables in model/params, which the logic bench and the
+records use. `make model-records` runs the decision records on the model
+and rewrites doc/model_records.rst. `make datasheet-table` and `make
+datasheet-plots` rewrite the table and curves of doc/datasheet.md from a
+signoff run folder (DATASHEET_RUN, build/signoff/durvek by default) and
+the model bench's folder.
 
 `make crossings` runs the short benches and classify at the crossing corners
 and rewrites doc/crossings.rst; `make classify-mismatch` runs classify over
@@ -110,8 +139,10 @@ committed.
 |---|---|
 | spice/ | one block a file, and the top level durvek_analog |
 | benches/ | ngspice decks, and the stimuli written by scripts/make_stimuli.py |
-| rtl/, tb/ | the sequencer, its d_cosim wrapper and its self-checking bench |
+| rtl/, tb/ | the sequencer, its d_cosim wrapper, its self-checking benches alone and around the model, and the reset test |
+| model/ | real-number SystemVerilog model, its parameter bench and tables, and the drivers of the model runs |
+| flow/ | config.mk, constraints and the script that runs the stock OpenROAD flow and reads back its timing |
 | scripts/, tests/ | measurement scripts, vector and law generators, their tests; tests/cases holds the vectors and law tables, tests/faults the planted faults |
 | layout/ | klayout.db script that draws the core, and its renderer |
 | signoff/ | durvek.toml and core.toml, the locked limits, pending; crossings/ holds the crossing corners, outside CI |
-| doc/ | design review, design failures, mismatch budget, crossing runs, classification under mismatch, core layout picture |
+| doc/ | datasheet and its curves, design review, design failures, mismatch budget, crossing runs, classification under mismatch, model records, core layout picture |
