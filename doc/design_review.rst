@@ -121,7 +121,9 @@ Second review
        asynchronous reset mid-evaluation (87 checks, none failed). Four
        RTL slips tried on a copy (a level-sensitive strobe, strobes
        ignored while busy, a wrong index code, one cycle short) each
-       failed it. The bench around the model is not built yet.
+       failed it. tb/durvek_tb.sv repeats the restart and held-strobe
+       cases around the model (logic_bench, 572 checks, none failed),
+       and the planted fault sequencer_start_level makes it fail.
 
 Review of the first whole circuit
 ---------------------------------

@@ -2,12 +2,15 @@
 """Write the table of sign-off figures into doc/datasheet.md from a signoff run folder."""
 
 import argparse
-import csv
 import json
 import math
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/durvek.toml")
@@ -61,29 +64,14 @@ def load_specs(path, root=ROOT):
 def read_values(path):
     """Figures of a values.csv as {row: [(where, value or None)]}."""
     try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise TableError(f"{path}: not a values table")
-            rows = list(reader)
-    except OSError as error:
-        raise TableError(f"{path}: {error}")
+        figures = crossings.read_values(path)
+    except crossings.CrossingError as error:
+        raise TableError(str(error))
     values = {}
-    for row in rows:
-        name, where = row["row"], (row["where"] or "").strip()
-        if not name or not where:
-            raise TableError(f"{path}: a row without a name or a corner")
-        text = (row["value"] or "").strip()
-        if text.lower() in ("", "nan", "none"):
+    for (name, corner, setting), value in figures.items():
+        if value is not None and not math.isfinite(value):
             value = None
-        else:
-            try:
-                value = float(text)
-            except ValueError:
-                raise TableError(f"{path}: {name} at {where} has value {text!r}")
-            if not math.isfinite(value):
-                value = None
-        values.setdefault(name, []).append((where, value))
+        values.setdefault(name, []).append((f"{corner} {setting}".strip(), value))
     return values
 
 
@@ -137,14 +125,15 @@ def table(specs, values, run):
     return lines
 
 
-def run_line(run):
+def run_line(run, name=None):
+    name = name or f"the signoff run in {run}"
     try:
         verdict = json.loads((run / "report.json").read_text()).get("verdict")
     except (OSError, ValueError):
         verdict = None
     if verdict is None:
-        return f"Figures from the signoff run in {run}, which left no readable verdict."
-    return f"Figures from the signoff run in {run}, whose verdict was SIGNOFF {verdict}."
+        return f"Figures from {name}, which left no readable verdict."
+    return f"Figures from {name}, whose verdict was SIGNOFF {verdict}."
 
 
 def insert(document, lines):
@@ -165,12 +154,13 @@ def main(argv=None):
                         help="signoff run folder holding spec/values.csv")
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
+    parser.add_argument("--name", help="how the datasheet names the run, in place of its folder")
     args = parser.parse_args(argv)
     try:
         specs = load_specs(args.config)
         values = read_values(args.run / "spec" / "values.csv")
         rows = table(specs, values, args.run)
-        heading = [run_line(args.run), ""]
+        heading = [run_line(args.run, args.name), ""]
         try:
             document = args.datasheet.read_text()
         except OSError as error:

@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import crossings  # noqa: E402
 from make_vectors import (CASES, CORNERS, CROWDED_HIGH_UA, FAR_UA, IB_UA, TEMPLATES, VectorError, gaps,  # noqa: E402
                           make_vector, read_laws)
 
@@ -54,26 +55,20 @@ class RecordError(Exception):
 def read_sigmas(path):
     """Sigmas in % of IB of the four mismatch rows of a values.csv."""
     try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise RecordError(f"{path}: not a values table")
-            rows = list(reader)
-    except OSError as error:
-        raise RecordError(f"{path}: {error}")
+        figures = crossings.read_values(path)
+    except crossings.CrossingError as error:
+        raise RecordError(str(error))
     sigmas = {}
     for name, pick in OFFSET_ROWS.items():
-        found = [row for row in rows if row["row"] == name
-                 and (not pick or pick in re.split(r"[\s,]+", row["where"] or ""))]
+        found = [(f"{corner} {setting}".strip(), value)
+                 for (row, corner, setting), value in figures.items()
+                 if row == name and (not pick or pick in re.split(r"[\s,]+", setting))]
         if len(found) != 1:
             raise RecordError(f"{path}: {len(found)} figures of {name} {pick}, expected one")
-        try:
-            value = float(found[0]["value"])
-        except (TypeError, ValueError):
-            raise RecordError(f"{path}: {name} has value {found[0]['value']!r}")
-        if not np.isfinite(value) or value < 0:
+        where, value = found[0]
+        if value is None or not np.isfinite(value) or value < 0:
             raise RecordError(f"{path}: {name} has value {value}")
-        sigmas[name] = {"value": value, "where": found[0]["where"]}
+        sigmas[name] = {"value": value, "where": where}
     return sigmas
 
 
