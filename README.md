@@ -77,7 +77,8 @@ extracts it, so the source column here follows the netlist.
 | Worst slack, slow corner, 5% derate | at least 0 ns | 0.878 ns (hold) | ss, 100 C, 1.60 V | routed layout |
 | Worst slack, fast corner, 5% derate | at least 0 ns | 0.149 ns (hold) | ff, -40 C, 1.95 V | routed layout |
 
-The core's own configuration (signoff/core.toml) ends SIGNOFF PASS: zero
+Both configurations end SIGNOFF PASS, and signoff/pending is empty. The
+core's own configuration (signoff/core.toml) has zero
 DRC errors in KLayout and Magic, an LVS match, and
 core_row_supply_sensitivity at most 0.33 uA/V on the extraction. The rows
 from divider error down are the project's own, from the design review
