@@ -50,15 +50,10 @@ def source_of(figure):
 def load_specs(path, root=ROOT):
     """Spec rows of a configuration and its includes, included files first."""
     try:
-        with open(root / path, "rb") as handle:
-            data = tomllib.load(handle)
+        _, specs, _ = crossings.load_config(path, root)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{path}: {error}")
-    specs = []
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        specs += load_specs(name, root)
-    return specs + data.get("spec", [])
+    return specs
 
 
 def read_values(path):
@@ -76,12 +71,7 @@ def read_values(path):
 
 
 def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    text = " and ".join(parts) if parts else "none"
+    text = crossings.limit_text(spec) or "none"
     return text + " (stretch)" if spec.get("stretch") else text
 
 

@@ -102,39 +102,12 @@ module durvek_tb;
         $fatal(1, "durvek_tb: no end after %0d cycles", WATCHDOG_CYCLES);
     end
 
-    // parameter table and vector file
-
+    // the model reads the parameter table, and the bench takes its values once loaded
     task automatic read_table();
-        string path;
-        string line;
-        string name;
-        real value;
-        int handle;
-        int found;
-        if (!$value$plusargs("params=%s", path))
-            $fatal(1, "durvek_tb: no +params=PATH given");
-        handle = $fopen(path, "r");
-        if (handle == 0)
-            $fatal(1, "durvek_tb: cannot open %s", path);
-        found = 0;
-        while ($fgets(line, handle) != 0) begin
-            name = "";
-            if ($sscanf(line, "%s %f", name, value) != 2 || name[0] == "#")
-                continue;
-            if (name == "wta_tail_ua") begin
-                wta_tail_ua = value;
-                found++;
-            end else if (name == "comparator_trip_ua") begin
-                comparator_trip_ua = value;
-                found++;
-            end else if (name == "decision_delay_ns") begin
-                decision_delay_ns = value;
-                found++;
-            end
-        end
-        $fclose(handle);
-        if (found != 3)
-            $fatal(1, "durvek_tb: %s lacks wta_tail_ua, comparator_trip_ua or decision_delay_ns", path);
+        wait (dut.analog.loaded === 1'b1);
+        wta_tail_ua = dut.analog.wta_tail_ua;
+        comparator_trip_ua = dut.analog.comparator_trip_ua;
+        decision_delay_ns = dut.analog.decision_delay_ns;
     endtask
 
     // lines are name,x0..x3,t00..t33,winner after a comment and a header
