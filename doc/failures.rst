@@ -244,3 +244,8 @@ Power-on reset missed in the logic bench
    A reset net declared with an initial 0 gives no falling edge, so the
    asynchronous reset waited for the first clock edge and the first check
    at 2 ns failed. The bench now drives rst_n from X to 0 at 1 ns.
+
+Empty error from the record runs
+   vvp prints $fatal on standard output, so the record script's first
+   error message, taken from standard error, was empty. It now reports the
+   tail of the run's log.

@@ -141,8 +141,9 @@ counts output bits that are X or Z during and after reset.
 flow/run_flow.sh takes the sequencer through the stock OpenROAD flow on
 sky130hd and reads the timing back from the routed database one corner at
 a time, with the flow's extracted parasitics and a 5% early and late
-derate. The design has 61 cells on an 80 by 80 um die and takes about a
-minute on two cores.
+derate. In the run of e4d2077 the design had 61 cells after synthesis
+and 128 instances at placement, with taps and port buffers, on an 80 by
+80 um die, and the flow took about a minute on two cores.
 
 | Item | Setting |
 |---|---|
