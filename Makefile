@@ -13,10 +13,13 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-stimuli: benches/classify_stimuli.spice benches/idd_stimuli.spice benches/decision_mismatch_stimuli.spice
+stimuli: benches/classify_stimuli.spice benches/classify_1p5_stimuli.spice benches/idd_stimuli.spice benches/decision_mismatch_stimuli.spice
 
 benches/classify_stimuli.spice: $(VECTORS) scripts/make_stimuli.py
 	$(PYTHON) scripts/make_stimuli.py $(VECTORS) $@
+
+benches/classify_1p5_stimuli.spice: tests/cases/vectors_1p5pct.csv scripts/make_stimuli.py
+	$(PYTHON) scripts/make_stimuli.py $< $@
 
 benches/idd_stimuli.spice: $(VECTORS) scripts/make_stimuli.py
 	$(PYTHON) scripts/make_stimuli.py --first 1 --quiet $(VECTORS) $@
@@ -28,6 +31,12 @@ layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py $@
+
+build/gds/wta.gds: layout/wta.py
+	$(PYTHON_EXE) layout/wta.py $@
+
+build/gds/dcell.gds: layout/dcell.py
+	$(PYTHON_EXE) layout/dcell.py $@
 
 layout-png: doc/core_layout.png
 

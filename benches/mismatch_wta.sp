@@ -38,12 +38,14 @@ xcomp3 o3 out3 vbn vdd vss comparator
 .control
 set num_threads=1
 save i(vo0) i(vo1) v(delta)
-dc vdelta -4 4 0.01
+* the balance is smooth across a 0.05 uA step, so the crossing interpolates to well
+* under 0.01 uA; a finer sweep costs minutes over 40 samples and gives the same figure
+dc vdelta -2 2 0.05
 let balance = i(vo0) - i(vo1)
 let crossing = -100
 meas dc crossing when balance=0 cross=1
 if crossing < -99
-  echo "mismatch_wta: no balance point within 4 uA"
+  echo "mismatch_wta: no balance point within 2 uA"
   quit 1
 end
 let offset_pct_ib = 100 * crossing * 1e-6 / 20u

@@ -1,10 +1,11 @@
 .subckt comparator in out vbn vdd vss
 
 * current mirror against half the tail
-* diode w/l 10 keeps t2 over 0.2 V of vds at ss and -40 C with 8 uA
-xdiode in in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* diode w/l 10 keeps t2 over 0.2 V of vds at ss and -40 C with 8 uA. Diode and copy are
+* at l=1.5 for a trip spread under 1.44% of IB at ss and -40 C
+xdiode in in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * copy at 0.8 of the diode, trip near 4.5 uA at tt, so two tied winners (4 uA each) stay low
-xmirror x in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror x in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 4/5 of the vbn unit, 4 uA
 xsink x vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

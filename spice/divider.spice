@@ -1,9 +1,9 @@
 .subckt divider in out vss fanout=4
 
 * bottom capacitor per fan-out
-* the x gate load of one dcell moves from 5 to 54 fF with x - t and corner, so 25 fF is taken as its mean
+* the x gate load of one dcell moves from 11 to 122 fF with x - t and corner, so 56 fF is taken as its mean
 * the 12 ns time constant clears what the compensation leaves
-.param cgate = 25f
+.param cgate = 56f
 .param ctop = {2f*10.15*10.15}
 .param cwire = {3f + 6f*fanout}
 .param cpoly = 4f
@@ -19,7 +19,7 @@ xbottom1 mid2 vss vss sky130_fd_pr__res_high_po w=0.69 l=41.35
 
 * compensation, r_top c_top = r_bottom (c_bottom + gates + wire)
 xctop in out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF, time constant 24 kOhm x 0.5 pF = 12 ns
-xcbottom out vss sky130_fd_pr__cap_mim_m3_1 w={wbottom} l=10 $ 1.5 ctop less the load, 178 fF at fan-out 4, 271 fF at 1
+xcbottom out vss sky130_fd_pr__cap_mim_m3_1 w={wbottom} l=10 $ 1.5 ctop less the load, 54 fF at fan-out 4, 240 fF at 1
 cwire_out out vss {cwire}
 
 .ends

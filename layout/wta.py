@@ -1,0 +1,264 @@
+"""Winner-take-all layout in klayout.db, drawn with the core's primitives: one row of
+devices and resistor arrays over a channel of metal1 tracks, MIM capacitors below it."""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+sys.dont_write_bytecode = True
+from core import CONTACT, Core, SECTION_GAP  # noqa: E402
+
+# device sizes in um, as in spice/wta.spice
+M7_W, M7_L = 80, 1
+M8_W, M8_L = 80, 1
+R7_W, R7_L = 2.85, 80
+R8_W, R8_L = 2.85, 80
+T1_W, T1_L = 40, 0.5
+R1_W, R1_L = 2.85, 71.5
+T2_W, T2_L = 40, 0.5
+CIN_W, CIN_L = 8, 8
+TAIL_W, TAIL_L = 8, 8
+SWITCH_N_W, SWITCH_N_L = 1, 0.15
+SWITCH_P_W, SWITCH_P_L = 1, 0.35
+INVERTER_N_W, INVERTER_N_L = 0.42, 0.15
+INVERTER_P_W, INVERTER_P_L = 0.84, 0.15
+
+# drawing limits in um
+FINGER_MAX = 10
+SEGMENT_MAX = 40
+
+PORTS = ["in0", "in1", "in2", "in3", "reset", "vc", "vcg", "o0", "o1", "o2", "o3",
+         "vbn", "vdd", "vss"]
+
+HEAD = 2160
+RESISTOR_SPACE = 600
+IMPLANT_MARGIN = 200
+
+
+def nm(value):
+    return int(round(value * 1000 / 5)) * 5
+
+
+def split(total, count):
+    # equal parts on the 10 nm grid, the last one taking the remainder
+    base = nm(total) // count // 10 * 10
+    return [base] * (count - 1) + [nm(total) - base * (count - 1)]
+
+
+def even_count(total, limit):
+    return 2 * math.ceil(total / (2 * limit))
+
+
+def centroid_order(counts):
+    # one half round-robin, the other its mirror, so every unit shares the centre
+    half = []
+    for round_ in range(max(counts.values()) // 2):
+        half += [unit for unit, count in counts.items() if count > 2 * round_]
+    return half + half[::-1]
+
+
+def gate_gap(l):
+    # keeps the gate column 485 nm from the source and drain columns
+    return max(100, (400 - l // 2 + 19) // 10 * 10)
+
+
+class Wta(Core):
+    def __init__(self):
+        super().__init__()
+        self.cell.name = "wta"
+        self.index["polyres"] = self.layout.layer(66, 13)
+        self.index["rpm"] = self.layout.layer(86, 20)
+
+    def mos(self, x0, w, l, drain, gate, source, gap=100):
+        end = super().mos(x0, w, l, drain, gate, source, gap)
+
+        # poly pad under the head contact of a short gate
+        if l < 330:
+            centre = x0 + gap + 230 + l // 2
+            self.box("poly", centre - 165, w + 435, centre + 165, w + 765)
+        return end
+
+    def fet(self, w, l, drain, gate, source):
+        return (w, l, drain, gate, source, gate_gap(l))
+
+    def arrayed(self, units, rail):
+        """units: key -> (w, l, drain, gate, source); fingers about one centre, dummies at the ends"""
+        counts = {key: even_count(w, FINGER_MAX) for key, (w, *_) in units.items()}
+        widths = {key: split(units[key][0], count) for key, count in counts.items()}
+        used = {key: 0 for key in units}
+        devices = []
+        for key in centroid_order(counts):
+            w, l, drain, gate, source = units[key]
+            devices.append(self.fet(widths[key][used[key]], l, drain, gate, source))
+            used[key] += 1
+        width = max(max(parts) for parts in widths.values())
+        l = max(unit[1] for unit in units.values())
+        dummy = self.fet(width, l, rail, rail, rail)
+        return [dummy] + devices + [dummy]
+
+    # one vertical res_high_po segment, heads at y 0 and y HEAD + length
+    def segment(self, x0, width, length, bottom_net, top_net):
+        top = 2 * HEAD + length
+        self.box("poly", x0, 0, x0 + width, top)
+        self.box("polyres", x0, HEAD, x0 + width, HEAD + length)
+
+        # 0.19 by 2 um slots, each head's drop on its own side
+        offset = min(600, (width - 400) // 2)
+        for low, net, x in ((0, bottom_net, x0 + width // 2 - offset),
+                            (HEAD + length, top_net, x0 + width // 2 + offset)):
+            slot = 120 if low == 0 else low + 40
+            for sx in self.column_of(x0 + 80, x0 + width - 80, 190, 710):
+                self.box("licon", sx - 95, slot, sx + 95, slot + 2000)
+            self.box("li", x0, slot - 80, x0 + width, slot + 2080)
+            for mx in self.column(x0 + 200, x0 + width - 200):
+                for my in self.column(low + 300, low + HEAD - 300):
+                    self.square("mcon", mx, my, CONTACT)
+            self.box("m1", x0 + 50, low + 120, x0 + width - 50, low + HEAD - 120)
+            y = low + HEAD // 2
+            self.square("via1", x, y, 150)
+            self.drops.append((x, y, net))
+        return top
+
+    def column_of(self, low, high, size, pitch):
+        count = max(1, (high - low - size) // pitch + 1)
+        span = (count - 1) * pitch
+        start = (low + high) // 2 - span // 2
+        return [start + i * pitch for i in range(count)]
+
+    def resistor_array(self, x0, resistors):
+        """resistors: name -> (w, l, net_a, net_b); returns the array's right edge"""
+        segments = {name: split(l, even_count(l, SEGMENT_MAX))
+                    for name, (w, l, a, b) in resistors.items()}
+        order = centroid_order({name: len(parts) for name, parts in segments.items()})
+        dummy_w = max(nm(w) for w, *_ in resistors.values())
+        dummy_l = max(max(parts) for parts in segments.values())
+        x = x0
+        top = 0
+        seen = {}
+        for name in ["dummy"] + order + ["dummy"]:
+            if name == "dummy":
+                width, length, bottom, upper = dummy_w, dummy_l, "vss", "vss"
+            else:
+                w, l, a, b = resistors[name]
+                index = seen.get(name, 0)
+                seen[name] = index + 1
+                count = len(segments[name])
+                nodes = [a] + [f"{name}_{k}" for k in range(1, count)] + [b]
+                width, length = nm(w), segments[name][index]
+                low, high = nodes[index], nodes[index + 1]
+                bottom, upper = (low, high) if index % 2 == 0 else (high, low)
+            top = max(top, self.segment(x, width, length, bottom, upper))
+            x += width + RESISTOR_SPACE
+        right = x - RESISTOR_SPACE
+        for layer in ("rpm", "psdm"):
+            self.box(layer, x0 - IMPLANT_MARGIN, -IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN)
+        self.box("npc", x0 - 100, -100, right + 100, top + 100)
+        return right
+
+    # one cap_mim_m3_1, top plate out to a metal3 island beside it
+    def place_mim(self, x0, top, width, length, plate_net, bottom_net):
+        while True:
+            bottom_via = (x0 + 1000, top + 600)
+            island = x0 + width + 1600
+            plate_via = (island + 350, top + 600)
+            if self.is_free(*bottom_via, bottom_net) and self.is_free(*plate_via, plate_net):
+                break
+            x0 += 100
+        self.box("capm", x0, top - length, x0 + width, top)
+        self.box("m3", x0 - 140, top - length - 140, x0 + width + 140, top + 900)
+        self.box("m4", x0, top - length, x0 + width, top)
+        for x in range(x0 + 340, x0 + width - 339, 800):
+            for y in range(top - length + 340, top - 339, 800):
+                self.square("via3", x, y, 200)
+        self.square("via2", *bottom_via, 200)
+        self.box("m4", x0 + width - 500, top - 1500, island + 700, top - 200)
+        self.box("m3", island, top - 1500, island + 700, top + 900)
+        self.square("via3", island + 350, top - 850, 200)
+        self.square("via2", *plate_via, 200)
+        self.connect([(*bottom_via, bottom_net), (*plate_via, plate_net)], via2=True)
+        return island + 700
+
+    def draw_tracks(self):
+        for net, xs in self.spans.items():
+            track_y, width = self.tracks[net]
+            self.box("m1", min(xs) - 300, track_y - width // 2, max(xs) + 300, track_y + width // 2)
+            for x in xs:
+                self.square("via1", x, track_y, 150)
+            if net in PORTS:
+                self.cell.shapes(self.index["m1label"]).insert(
+                    db.Text(net, db.Trans(min(xs) - 150, track_y)))
+
+
+def build(path):
+    wta = Wta()
+    cells = range(4)
+
+    # input mirrors, m7 and m8 fingers of the four cells about one centre
+    mirror = {}
+    for cell in cells:
+        mirror[(7, cell)] = (M7_W, nm(M7_L), f"in{cell}", f"in{cell}", f"s7_{cell}")
+        mirror[(8, cell)] = (M8_W, nm(M8_L), f"n{cell}", f"in{cell}", f"s8_{cell}")
+    devices = wta.arrayed(mirror, "vdd")
+    devices += [wta.fet(nm(SWITCH_P_W), nm(SWITCH_P_L), f"n{cell}", "resetb", "shared") for cell in cells]
+    p_end, lvt = wta.section(0, devices)
+    x, standard = wta.section(p_end + SECTION_GAP - 1000, [
+        wta.fet(nm(INVERTER_P_W), nm(INVERTER_P_L), "resetb", "reset", "vdd")])
+    for box in (lvt, standard):
+        wta.box("psdm", box.left - 125, box.bottom - 125, box.right + 125, box.top + 125)
+    wta.box("lvtn", lvt.left - 250, lvt.bottom - 250, lvt.right + 250, lvt.top + 250)
+    wta.tap_strip(0, x, "vdd", "nsdm")
+    wta.box("nwell", -400, -1460, x + 400, max(lvt.top, standard.top) + 1300)
+    middle = x + SECTION_GAP // 2
+
+    # reset nfets and lazzaro cells, beside the mirrors to keep the input nodes short
+    sink = {cell: (T1_W, nm(T1_L), f"n{cell}", "vcg", f"s1_{cell}") for cell in cells}
+    follower = {cell: (T2_W, nm(T2_L), f"o{cell}", f"n{cell}", "vc") for cell in cells}
+    devices = [wta.fet(nm(SWITCH_N_W), nm(SWITCH_N_L), f"n{cell}", "reset", "shared") for cell in cells]
+    devices += wta.arrayed(sink, "vss") + wta.arrayed(follower, "vss")
+    n_start = x + SECTION_GAP - 1000
+    x, lvt = wta.section(n_start, devices)
+    wta.box("nsdm", lvt.left - 125, lvt.bottom - 125, lvt.right + 125, lvt.top + 125)
+    wta.box("lvtn", lvt.left - 250, lvt.bottom - 250, lvt.right + 250, lvt.top + 250)
+
+    # tail next to the followers, then the inverter nfet
+    x, standard = wta.section(x + SECTION_GAP - 1000, [
+        wta.fet(nm(TAIL_W), nm(TAIL_L), "vc", "vbn", "vss"),
+        wta.fet(nm(INVERTER_N_W), nm(INVERTER_N_L), "resetb", "reset", "vss")])
+    wta.box("nsdm", standard.left - 125, standard.bottom - 125, standard.right + 125, standard.top + 125)
+    wta.tap_strip(n_start, x, "vss", "psdm")
+
+    # degeneration arrays, interdigitated with a dummy at each end
+    x += SECTION_GAP
+    resistors = {f"r1_{cell}": (R1_W, R1_L, f"s1_{cell}", "vss") for cell in cells}
+    x = wta.resistor_array(x, resistors) + SECTION_GAP
+    resistors = {}
+    for cell in cells:
+        resistors[f"r7_{cell}"] = (R7_W, R7_L, "vdd", f"s7_{cell}")
+        resistors[f"r8_{cell}"] = (R8_W, R8_L, "vdd", f"s8_{cell}")
+    wta.resistor_array(x, resistors)
+
+    # channel, high-impedance nodes nearest the devices and kept apart
+    order = [f"n{cell}" for cell in cells] + ["vc", "vcg", "in0", "in1", "in2", "in3"]
+    order += [f"o{cell}" for cell in cells] + [f"s1_{cell}" for cell in cells]
+    order += [f"s{device}_{cell}" for device in (7, 8) for cell in cells]
+    order += sorted({net for _, _, net in wta.drops if net.startswith(("r1_", "r7_", "r8_"))})
+    order += ["vbn", "reset", "resetb", "shared", "vdd", "vss"]
+    spaced = [f"n{cell}" for cell in cells] + ["vc"]
+    channel_bottom = wta.plan_tracks(order, ("vdd", "vss"), spaced)
+    wta.connect(wta.drops)
+
+    # input node capacitors under the middle of the row
+    x = middle - 2 * (nm(CIN_W) + 4300)
+    for plate_net in ("n0", "n1", "n2", "n3"):
+        x = wta.place_mim(x, channel_bottom - 3000, nm(CIN_W), nm(CIN_L), plate_net, "vss") + 2000
+    wta.draw_tracks()
+
+    bounds = wta.cell.bbox()
+    wta.box("boundary", bounds.left, bounds.bottom, bounds.right, bounds.top)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    wta.layout.write(path)
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/wta.gds")
