@@ -27,7 +27,7 @@ benches/idd_stimuli.spice: $(VECTORS) scripts/make_stimuli.py
 benches/decision_mismatch_stimuli.spice: $(VECTORS) scripts/decision_stimuli.py
 	$(PYTHON) scripts/decision_stimuli.py $(VECTORS) $@
 
-layout: build/gds/core.gds
+layout: build/gds/core.gds build/gds/wta.gds build/gds/dcell.gds
 
 build/gds/core.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py $@
@@ -38,9 +38,9 @@ build/gds/wta.gds: layout/wta.py
 build/gds/dcell.gds: layout/dcell.py
 	$(PYTHON_EXE) layout/dcell.py $@
 
-layout-png: doc/core_layout.png
+layout-png: doc/core_layout.png doc/wta_layout.png doc/dcell_layout.png
 
-doc/core_layout.png: build/gds/core.gds layout/render.py
+doc/%_layout.png: build/gds/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 # slow: one ngspice sweep of the distance cell a corner, crossings included

@@ -8,7 +8,7 @@ riref vdd iref 10meg
 
 xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc vdd 0 core
 
-* row bus wiring across the cell array
+* row bus route from the cell array to the core; the cells carry their own bus
 cwire_in0 in0 0 20f
 cwire_in1 in1 0 20f
 cwire_in2 in2 0 20f

@@ -1,4 +1,4 @@
-"""Renders the drawn core to a PNG for the documentation."""
+"""Renders a drawn block to a PNG for the documentation."""
 
 import sys
 

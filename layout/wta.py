@@ -1,5 +1,6 @@
-"""Winner-take-all layout in klayout.db, drawn with the core's primitives: one row of
-devices and resistor arrays over a channel of metal1 tracks, MIM capacitors below it."""
+"""Winner-take-all layout in klayout.db, drawn with the core's primitives: the pfets and
+their resistors above a channel of metal1 tracks, the nfets, MIM capacitors and the
+sink resistors mirrored below it."""
 
 import math
 import os
@@ -8,7 +9,7 @@ import sys
 import klayout.db as db
 
 sys.dont_write_bytecode = True
-from core import CONTACT, Core, SECTION_GAP  # noqa: E402
+from core import CONTACT, Core, SECTION_GAP, TAP_BOTTOM, TAP_TOP, TRACK_TOP  # noqa: E402
 
 # device sizes in um, as in spice/wta.spice
 M7_W, M7_L = 80, 1
@@ -17,8 +18,8 @@ R7_W, R7_L = 2.85, 80
 R8_W, R8_L = 2.85, 80
 T1_W, T1_L = 40, 0.5
 R1_W, R1_L = 2.85, 71.5
-T2_W, T2_L = 40, 0.5
-CIN_W, CIN_L = 8, 8
+T2_W, T2_L = 20, 0.5
+CIN_W, CIN_L = 4, 4
 TAIL_W, TAIL_L = 8, 8
 SWITCH_N_W, SWITCH_N_L = 1, 0.15
 SWITCH_P_W, SWITCH_P_L = 1, 0.35
@@ -26,7 +27,7 @@ INVERTER_N_W, INVERTER_N_L = 0.42, 0.15
 INVERTER_P_W, INVERTER_P_L = 0.84, 0.15
 
 # drawing limits in um
-FINGER_MAX = 10
+FINGER_MAX = 20
 SEGMENT_MAX = 40
 
 PORTS = ["in0", "in1", "in2", "in3", "reset", "vc", "vcg", "o0", "o1", "o2", "o3",
@@ -70,6 +71,22 @@ class Wta(Core):
         self.cell.name = "wta"
         self.index["polyres"] = self.layout.layer(66, 13)
         self.index["rpm"] = self.layout.layer(86, 20)
+        self.flip = None
+
+    # rows below the channel are drawn in row coordinates and mirrored about y = flip
+    def y(self, value):
+        return value if self.flip is None else self.flip - value
+
+    def box(self, layer, x1, y1, x2, y2):
+        return super().box(layer, x1, self.y(y1), x2, self.y(y2))
+
+    def mirrored(self, flip, draw):
+        first = len(self.drops)
+        self.flip = flip
+        result = draw()
+        self.flip = None
+        self.drops[first:] = [(x, flip - y, net) for x, y, net in self.drops[first:]]
+        return result
 
     def mos(self, x0, w, l, drain, gate, source, gap=100):
         end = super().mos(x0, w, l, drain, gate, source, gap)
@@ -127,7 +144,7 @@ class Wta(Core):
         start = (low + high) // 2 - span // 2
         return [start + i * pitch for i in range(count)]
 
-    def resistor_array(self, x0, resistors):
+    def resistor_array(self, x0, resistors, rail):
         """resistors: name -> (w, l, net_a, net_b); returns the array's right edge"""
         segments = {name: split(l, even_count(l, SEGMENT_MAX))
                     for name, (w, l, a, b) in resistors.items()}
@@ -139,7 +156,7 @@ class Wta(Core):
         seen = {}
         for name in ["dummy"] + order + ["dummy"]:
             if name == "dummy":
-                width, length, bottom, upper = dummy_w, dummy_l, "vss", "vss"
+                width, length, bottom, upper = dummy_w, dummy_l, rail, rail
             else:
                 w, l, a, b = resistors[name]
                 index = seen.get(name, 0)
@@ -152,6 +169,12 @@ class Wta(Core):
             top = max(top, self.segment(x, width, length, bottom, upper))
             x += width + RESISTOR_SPACE
         right = x - RESISTOR_SPACE
+
+        # joins of each resistor's two segments, on tracks beyond the far heads
+        joins = sorted({net for _, _, net in self.drops if net.startswith(tuple(resistors))})
+        for index, net in enumerate(joins):
+            self.tracks[net] = (self.y(top + 1150 + 600 * index), 300)
+
         for layer in ("rpm", "psdm"):
             self.box(layer, x0 - IMPLANT_MARGIN, -IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN)
         self.box("npc", x0 - 100, -100, right + 100, top + 100)
@@ -180,6 +203,17 @@ class Wta(Core):
         self.connect([(*bottom_via, bottom_net), (*plate_via, plate_net)], via2=True)
         return island + 700
 
+    # a net used on both sides of the channel has a track on each side, joined left of the rows
+    def join(self, nets, x):
+        for net in nets:
+            upper, lower = self.tracks[net + ".p"][0], self.tracks[net][0]
+            while self.free_column(x, upper, lower, net) != x:
+                x -= 100
+            self.stripe(x, upper, lower, net)
+            self.spans[net].append(x)
+            self.spans[net + ".p"].append(x)
+            x -= 700
+
     def draw_tracks(self):
         for net, xs in self.spans.items():
             track_y, width = self.tracks[net]
@@ -195,6 +229,19 @@ def build(path):
     wta = Wta()
     cells = range(4)
 
+    # channel, each row's own nets nearest it and the input nodes spaced apart
+    split = [f"n{cell}" for cell in cells] + ["shared", "reset", "resetb"]
+    order = [f"in{cell}" for cell in cells]
+    order += [f"s{device}_{cell}" for device in (7, 8) for cell in cells]
+    order += ["vdd", "resetb.p", "reset.p", "shared.p"] + [f"n{cell}.p" for cell in cells]
+    order += [f"n{cell}" for cell in cells] + ["shared", "reset", "resetb"]
+    order += [f"o{cell}" for cell in cells] + ["vcg", "vc"]
+    order += [f"s1_{cell}" for cell in cells] + ["vbn", "vss"]
+    spaced = [f"in{cell}" for cell in cells] + [f"n{cell}" for cell in cells] + ["vc"]
+    spaced += [f"n{cell}.p" for cell in cells]
+    channel_bottom = wta.plan_tracks(order, ("vdd", "vss"), spaced)
+    flip = channel_bottom - 2200
+
     # input mirrors, m7 and m8 fingers of the four cells about one centre
     mirror = {}
     for cell in cells:
@@ -209,56 +256,59 @@ def build(path):
         wta.box("psdm", box.left - 125, box.bottom - 125, box.right + 125, box.top + 125)
     wta.box("lvtn", lvt.left - 250, lvt.bottom - 250, lvt.right + 250, lvt.top + 250)
     wta.tap_strip(0, x, "vdd", "nsdm")
-    wta.box("nwell", -400, -1460, x + 400, max(lvt.top, standard.top) + 1300)
-    middle = x + SECTION_GAP // 2
 
-    # reset nfets and lazzaro cells, beside the mirrors to keep the input nodes short
-    sink = {cell: (T1_W, nm(T1_L), f"n{cell}", "vcg", f"s1_{cell}") for cell in cells}
-    follower = {cell: (T2_W, nm(T2_L), f"o{cell}", f"n{cell}", "vc") for cell in cells}
-    devices = [wta.fet(nm(SWITCH_N_W), nm(SWITCH_N_L), f"n{cell}", "reset", "shared") for cell in cells]
-    devices += wta.arrayed(sink, "vss") + wta.arrayed(follower, "vss")
-    n_start = x + SECTION_GAP - 1000
-    x, lvt = wta.section(n_start, devices)
-    wta.box("nsdm", lvt.left - 125, lvt.bottom - 125, lvt.right + 125, lvt.top + 125)
-    wta.box("lvtn", lvt.left - 250, lvt.bottom - 250, lvt.right + 250, lvt.top + 250)
+    # second tap, since the 20 um fingers reach past the latch-up distance
+    top_tap = lvt.top + 1300
+    wta.tap_strip(0, x, "vdd", "nsdm", top_tap)
+    wta.box("nwell", -400, -1460, x + 400, top_tap + TAP_TOP - TAP_BOTTOM + 400)
 
-    # tail next to the followers, then the inverter nfet
-    x, standard = wta.section(x + SECTION_GAP - 1000, [
-        wta.fet(nm(TAIL_W), nm(TAIL_L), "vc", "vbn", "vss"),
-        wta.fet(nm(INVERTER_N_W), nm(INVERTER_N_L), "resetb", "reset", "vss")])
-    wta.box("nsdm", standard.left - 125, standard.bottom - 125, standard.right + 125, standard.top + 125)
-    wta.tap_strip(n_start, x, "vss", "psdm")
-
-    # degeneration arrays, interdigitated with a dummy at each end
-    x += SECTION_GAP
-    resistors = {f"r1_{cell}": (R1_W, R1_L, f"s1_{cell}", "vss") for cell in cells}
-    x = wta.resistor_array(x, resistors) + SECTION_GAP
+    # degeneration of the mirrors, interdigitated with a dummy at each end
     resistors = {}
     for cell in cells:
         resistors[f"r7_{cell}"] = (R7_W, R7_L, "vdd", f"s7_{cell}")
         resistors[f"r8_{cell}"] = (R8_W, R8_L, "vdd", f"s8_{cell}")
-    wta.resistor_array(x, resistors)
+    wta.resistor_array(x + SECTION_GAP, resistors, "vdd")
 
-    # channel, high-impedance nodes nearest the devices and kept apart
-    order = [f"n{cell}" for cell in cells] + ["vc", "vcg", "in0", "in1", "in2", "in3"]
-    order += [f"o{cell}" for cell in cells] + [f"s1_{cell}" for cell in cells]
-    order += [f"s{device}_{cell}" for device in (7, 8) for cell in cells]
-    order += sorted({net for _, _, net in wta.drops if net.startswith(("r1_", "r7_", "r8_"))})
-    order += ["vbn", "reset", "resetb", "shared", "vdd", "vss"]
-    spaced = [f"n{cell}" for cell in cells] + ["vc"]
-    channel_bottom = wta.plan_tracks(order, ("vdd", "vss"), spaced)
+    # below the channel: input capacitors, reset nfets, lazzaro cells, tail, sinks
+    def lower_row():
+        capacitors = []
+        x = 0
+        for plate_net in ("n0", "n1", "n2", "n3"):
+            capacitors.append((x, plate_net))
+            x += nm(CIN_W) + 4300
+        n_start = x + SECTION_GAP - 1000
+        sink = {cell: (T1_W, nm(T1_L), f"n{cell}", "vcg", f"s1_{cell}") for cell in cells}
+        follower = {cell: (T2_W, nm(T2_L), f"o{cell}", f"n{cell}", "vc") for cell in cells}
+        devices = [wta.fet(nm(SWITCH_N_W), nm(SWITCH_N_L), f"n{cell}", "reset", "shared") for cell in cells]
+        devices += wta.arrayed(sink, "vss") + wta.arrayed(follower, "vss")
+        x, lvt = wta.section(n_start, devices)
+        x, standard = wta.section(x + SECTION_GAP - 1000, [
+            wta.fet(nm(TAIL_W), nm(TAIL_L), "vc", "vbn", "vss"),
+            wta.fet(nm(INVERTER_N_W), nm(INVERTER_N_L), "resetb", "reset", "vss")])
+        wta.tap_strip(n_start, x, "vss", "psdm")
+        wta.tap_strip(n_start, x, "vss", "psdm", flip - lvt.bottom + 1300)
+        resistors = {f"r1_{cell}": (R1_W, R1_L, f"s1_{cell}", "vss") for cell in cells}
+        wta.resistor_array(x + SECTION_GAP, resistors, "vss")
+        return capacitors, lvt, standard
+
+    capacitors, lvt, standard = wta.mirrored(flip, lower_row)
+    wta.box("nsdm", lvt.left - 125, lvt.bottom - 125, lvt.right + 125, lvt.top + 125)
+    wta.box("lvtn", lvt.left - 250, lvt.bottom - 250, lvt.right + 250, lvt.top + 250)
+    wta.box("nsdm", standard.left - 125, standard.bottom - 125, standard.right + 125, standard.top + 125)
+    wta.drops = [(x, y, net + ".p" if y > TRACK_TOP and net in split else net)
+                 for x, y, net in wta.drops]
     wta.connect(wta.drops)
 
-    # input node capacitors under the middle of the row
-    x = middle - 2 * (nm(CIN_W) + 4300)
-    for plate_net in ("n0", "n1", "n2", "n3"):
-        x = wta.place_mim(x, channel_bottom - 3000, nm(CIN_W), nm(CIN_L), plate_net, "vss") + 2000
+    for x, plate_net in capacitors:
+        wta.place_mim(x, flip - 1000, nm(CIN_W), nm(CIN_L), plate_net, "vss")
+    wta.join(split, min(min(xs) for xs in wta.spans.values()) - 1000)
     wta.draw_tracks()
 
     bounds = wta.cell.bbox()
     wta.box("boundary", bounds.left, bounds.bottom, bounds.right, bounds.top)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     wta.layout.write(path)
+
 
 if __name__ == "__main__":
     build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/wta.gds")
