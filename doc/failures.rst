@@ -249,3 +249,69 @@ Empty error from the record runs
    vvp prints $fatal on standard output, so the record script's first
    error message, taken from standard error, was empty. It now reports the
    tail of the run's log.
+
+Drawn winner-take-all and distance cell
+---------------------------------------
+
+Wire-load capacitors refused by LVS
+   The first LVS run of the winner-take-all failed on the schematic's
+   cwire capacitors, which are ideal elements. They were deleted, since
+   the extraction now gives the wiring.
+
+Input-node wiring of the first winner-take-all drawing
+   The first drawing put about 160 fF of wiring on each input node and
+   134 fF on vc. The sections were moved and the n and vc tracks placed
+   nearest the devices and spaced apart, which brought them to about
+   100 and 82 fF.
+
+Input capacitor no longer sets the loop's margin
+   On the extraction, the wiring and devices on each input node carry
+   more capacitance than the 0.13 pF MIM, so dropping one MIM left the
+   winner-take-all loop at 50.7 deg or more. The MIMs are now 4 by 4 um,
+   and the planted fault wta_input_cap_shorted is judged against the
+   project row wta_loop_margin.
+
+Ratio broken by mixed finger widths
+   The first cell drawing split only the small pair device into 2 um
+   half fingers beside 4 um large units. At x = t the extracted cell gave
+   1.122 uA against 0.898 uA on the schematic, because narrow fingers do
+   not scale with width. Every pair unit is now two equal half fingers.
+
+Cell bus took the row loop's margin
+   With the cells' out track running the whole 170 um width of the
+   resized cell, four cells put about 150 fF of bus wiring on each row
+   amplifier input, and the row loop fell to 59.5 deg at ff_hot, under
+   its 60 deg limit, with row settling at 51 ns. Shared drains cut this
+   to 61.8 deg and 44.6 ns. The cell now stacks pair b under pair a, so
+   out crosses each cell on a 30 um metal4 strip (4.7 fF a cell) and a
+   row's cells abut vertically. The margin is back to 66 deg at ff_hot.
+
+Cell current low at full difference
+   Tails of w=24 l=6 no longer replicate the core's w=20 l=4 reference,
+   and their length-dependent threshold gives 2 to 5% less row current at
+   full difference than the w=16 l=4 tails. The law tables were swept
+   again and the vectors rebuilt on them, with no vector under its gap.
+
+Comparator trip spread at ss_cold
+   With the mismatch rows at every corner, the comparator's trip sigma
+   was 1.81% of IB at ss_cold against 1.42% at tt. Its mirror went from
+   l=1 to l=1.5 at the same W/L, which gives 1.18%.
+
+T1 degeneration took M8's headroom
+   T1 nfet_01v8_lvt w=40 l=0.5 over 8 kOhm lowered the winner-take-all's
+   offset, but with T2 narrowed to w=20 for speed the winner node rose
+   until M8 had 70 mV of VSD against 85 mV of vdsat at ss_cold in the
+   ripple trough with 16.6 uA.
+
+Uneven reset kick resolved a tie
+   With 3 by 3 um input capacitors, the tied case of wta_step at ff_hot
+   ended with one comparator high. At release, n1's MIM stripe, 0.5 um
+   beside the reset gate drop for 28 um, coupled 3.7 fF to reset while the
+   other nodes coupled about 1 fF, which kicked one node 20 mV ahead.
+
+Winner-take-all wiring slows the row
+   The row amplifier's fall settling at ss_cold is 30 ns with the
+   winner-take-all as a schematic and 45 ns on its extraction. Deleting
+   the capacitance on the input diodes alone gave 41 ns, and scaling
+   every extracted capacitor by 0.52 gave 39 ns, so the drawing's
+   wiring as a whole sets the row's settling.

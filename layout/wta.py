@@ -16,8 +16,8 @@ M7_W, M7_L = 80, 1
 M8_W, M8_L = 80, 1
 R7_W, R7_L = 2.85, 80
 R8_W, R8_L = 2.85, 80
-T1_W, T1_L = 40, 0.5
-R1_W, R1_L = 2.85, 71.5
+T1_W, T1_L = 80, 0.5
+R1_W, R1_L = 2.85, 44.7
 T2_W, T2_L = 20, 0.5
 CIN_W, CIN_L = 4, 4
 TAIL_W, TAIL_L = 8, 8
@@ -203,16 +203,15 @@ class Wta(Core):
         self.connect([(*bottom_via, bottom_net), (*plate_via, plate_net)], via2=True)
         return island + 700
 
-    # a net used on both sides of the channel has a track on each side, joined left of the rows
+    # a net used on both sides of the channel has a track on each side, joined in a free column
     def join(self, nets, x):
         for net in nets:
             upper, lower = self.tracks[net + ".p"][0], self.tracks[net][0]
-            while self.free_column(x, upper, lower, net) != x:
-                x -= 100
+            x = self.free_column(x, upper, lower, net)
             self.stripe(x, upper, lower, net)
             self.spans[net].append(x)
             self.spans[net + ".p"].append(x)
-            x -= 700
+            x += 700
 
     def draw_tracks(self):
         for net, xs in self.spans.items():
@@ -238,7 +237,7 @@ def build(path):
     order += [f"o{cell}" for cell in cells] + ["vcg", "vc"]
     order += [f"s1_{cell}" for cell in cells] + ["vbn", "vss"]
     spaced = [f"in{cell}" for cell in cells] + [f"n{cell}" for cell in cells] + ["vc"]
-    spaced += [f"n{cell}.p" for cell in cells]
+    spaced += [f"n{cell}.p" for cell in cells] + ["shared.p"]
     channel_bottom = wta.plan_tracks(order, ("vdd", "vss"), spaced)
     flip = channel_bottom - 2200
 
@@ -272,11 +271,9 @@ def build(path):
     # below the channel: input capacitors, reset nfets, lazzaro cells, tail, sinks
     def lower_row():
         capacitors = []
-        x = 0
-        for plate_net in ("n0", "n1", "n2", "n3"):
-            capacitors.append((x, plate_net))
-            x += nm(CIN_W) + 4300
-        n_start = x + SECTION_GAP - 1000
+        for cell in cells:
+            capacitors.append((cell // 2 * (nm(CIN_W) + 4300), 1000 + cell % 2 * (nm(CIN_L) + 3100), f"n{cell}"))
+        n_start = 2 * (nm(CIN_W) + 4300) + SECTION_GAP - 1000
         sink = {cell: (T1_W, nm(T1_L), f"n{cell}", "vcg", f"s1_{cell}") for cell in cells}
         follower = {cell: (T2_W, nm(T2_L), f"o{cell}", f"n{cell}", "vc") for cell in cells}
         devices = [wta.fet(nm(SWITCH_N_W), nm(SWITCH_N_L), f"n{cell}", "reset", "shared") for cell in cells]
@@ -299,9 +296,9 @@ def build(path):
                  for x, y, net in wta.drops]
     wta.connect(wta.drops)
 
-    for x, plate_net in capacitors:
-        wta.place_mim(x, flip - 1000, nm(CIN_W), nm(CIN_L), plate_net, "vss")
-    wta.join(split, min(min(xs) for xs in wta.spans.values()) - 1000)
+    for x, depth, plate_net in capacitors:
+        wta.place_mim(x, flip - depth, nm(CIN_W), nm(CIN_L), plate_net, "vss")
+    wta.join(split, (lvt.left + lvt.width() // 3) // 100 * 100)
     wta.draw_tracks()
 
     bounds = wta.cell.bbox()
