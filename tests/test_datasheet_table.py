@@ -56,8 +56,8 @@ def test_known_answer(tmp_path):
     assert text.startswith("# Datasheet\n\nText above.\n\n" + BEGIN + "\n")
     assert text.endswith(END + "\n\nText below.\n")
     assert "old rows" not in text
-    assert "| gain | row gain error | 0.25 | 0.5 | 1.25 | at most 2 | % | extracted core |" in text
-    assert "| margin | loop phase margin | 58 | 62 to 64 | 64 | at least 45 | deg | schematic |" in text
+    assert "| gain | row gain error | 0.25 | 0.5 | 1.25 | at most 2 | % | extracted core, cells and winner-take-all |" in text
+    assert "| margin | loop phase margin | 58 | 62 to 64 | 64 | at least 45 | deg | extracted winner-take-all |" in text
     assert ("| gap | model gap | not measured | not measured | not measured | at least 8 (stretch)"
             " | vectors | model |") in text
 
@@ -67,7 +67,7 @@ def test_min_and_max_in_both_orders(tmp_path, first, second):
     run, _ = write(tmp_path, f"row,where,value\ngain,ss_cold,{first}\ngain,ff_hot,{second}\n")
     specs = load_specs("durvek.toml", tmp_path)
     lines = table(specs, read_values(run / "spec" / "values.csv"), run)
-    assert "| gain | row gain error | 0.1 | not measured | 3.5 | at most 2 | % | extracted core |" in lines
+    assert "| gain | row gain error | 0.1 | not measured | 3.5 | at most 2 | % | extracted core, cells and winner-take-all |" in lines
 
 
 def test_missing_or_garbled_values_fail(tmp_path):
