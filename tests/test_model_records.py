@@ -97,3 +97,16 @@ def test_lowest_clean_gap_needs_every_wider_gap_right():
     assert lowest_clean_gap(rows) == 0.5
     rows[3]["right"] = 0
     assert lowest_clean_gap(rows) is None
+
+
+def test_sigmas_follow_the_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + VALUES.split("\n", 1)[1].replace('"tt', '"ss_cold').replace("0.5,", "0.7,")
+                    .replace("2.0,", "3.0,"))
+    typical, cold = read_sigmas(path, "tt"), read_sigmas(path, "ss_cold")
+    assert typical["wta_offset"]["value"] == 2.0
+    assert cold["wta_offset"]["value"] == 3.0
+    assert cold["cell_offset"]["value"] == 1.0
+    assert cold["row_spread"]["value"] == 0.25
+    with pytest.raises(RecordError):
+        read_sigmas(path, "ff_hot")
