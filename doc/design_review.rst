@@ -41,16 +41,19 @@ Architecture review
      - Lazzaro loop with a 4 uA tail and 1 pF on vc has 7 to 15 degrees
        of margin, and a reset to vss makes release a large step.
      - serious
-     - Tail 8 uA, 0.29 pF on each input node, reset by transmission gates
-       onto one shared node.
-     - Locked row wta_loop_stability (58.5 degrees worst, ff_hot at
-       16 uA) and project rows wta_release and wta_tie (wta_step).
+     - Tail 8 uA, reset by transmission gates onto one shared node. The
+       drawn winner-take-all carries about 90 fF of wiring and device
+       charge on each input node, so the MIM there is 4 by 4 um.
+     - Locked row wta_loop_stability on the extracted winner-take-all
+       (@WTA_PM@ degrees worst, ff_hot at 4 uA) and project rows
+       wta_release and wta_tie (wta_step).
    * - 4
      - Row settling is worst at ff_hot, where node A slews on the return
        step.
      - moderate
-     - Node A 0.24 pF, IK 4 uA, row_step runs both edges.
-     - Locked row row_settling: 11 ns worst.
+     - Node A 0.39 pF, IK 4 uA, row_step runs both edges.
+     - Locked row row_settling: @ROW_SETTLE@ ns worst (@ROW_SETTLE_WHERE@), with
+       the core, cells and winner-take-all extracted.
    * - 5
      - Body effect on the cell pair takes the dcell headroom at ss_cold.
      - moderate
@@ -104,12 +107,13 @@ Second review
      - Three losers 4% of IB below the winner leave no comparator high
        within the window.
      - serious
-     - Comparator trip near 5 uA of the 8 uA tail (0.8 mirror; 4.53 uA
-       mean at tt in mismatch_comparator), input
-       capacitance kept for the stability rule. One crowded vector per
+     - Comparator trip near 5 uA of the 8 uA tail (0.8 mirror; @TRIP_MEAN@ uA
+       mean at tt in mismatch_comparator). One crowded vector per
        template in the 4% set.
-     - wta_step crowded case settles in 48 to 52 ns. classify crowded
-       vectors at the three corners.
+     - wta_step crowded case settles in @CROWD_LOW@ to @CROWD_HIGH@ ns on the
+       extracted winner-take-all. wta_deadband: a lead of @DB100@% of IB
+       or more decides inside the 100 ns window. classify crowded vectors
+       at the three corners.
    * - 11
      - A strobe during an evaluation can return an index that belongs
        to neither vector.
@@ -233,3 +237,96 @@ comparator, and ran mismatch on the winner-take-all alone.
      - mismatch_wta at ss_cold over 40 samples: sigma 1.11% of IB
        (doc/mismatch_budget.rst).
 
+
+Review of the signed-off macro
+------------------------------
+
+Held once the specification was met in full. The netlists, the core's
+layout and extraction, the sign-off tables and the mismatch budget were
+read, and classify was run on two sets of eight 4% vectors that are not in
+the project, at the three corners with ripple and over 24 fixed-seed
+mismatch samples at tt. The fixes below change sizes and drawings and
+no topology, so no further architecture review was held for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 18
+     - The 4% gap sits at 2.6 sigma of the decision path's offset
+       budget. Over 24 mismatch samples at tt with ripple the held-out
+       vectors gave 190 of 192 and 192 of 192, both misses crowded
+       vectors ending with no comparator high. The model's yield record
+       gave 98.6% for crowded vectors at ss_cold.
+     - serious
+     - Cell pair devices w=6 l=1.5 and tails w=24 l=6, comparator mirror
+       at l=1.5, and the winner-take-all's T1 at w=80 over 5 kOhm. The
+       quadrature sum of cells, row amplifier and winner-take-all is
+       @SUM_RANGE@% of IB over the three corners (doc/mismatch_budget.rst),
+       and the rows cell_offset, row_amp_offset and wta_offset hold
+       budgets of 0.95, 0.4 and 0.75% that add up to 1.28%. The dead band
+       is measured beside the offsets.
+     - decision_mismatch: @DM_RESULT@. Rows wta_deadband and
+       wta_deadband_60ns (wta_deadband testbench).
+   * - 19
+     - Mismatch is measured at tt only, apart from one winner-take-all
+       run at ss_cold.
+     - serious
+     - cell_offset (x = t, 40% and full difference), row_amp_offset,
+       wta_offset, comparator_offset and decision_mismatch run at tt,
+       ss_cold and ff_hot, 40 fixed-seed samples each.
+     - The five rows in signoff/durvek.toml, met at every corner
+       (README).
+   * - 20
+     - The winner-take-all and the cells carry about 80% of the offset
+       budget and run from schematics with guessed wire loads.
+     - serious
+     - Both drawn by klayout.db scripts (layout/wta.py, layout/dcell.py)
+       with interleaved, common-centroid matched devices and dummies.
+       Each has its own configuration and locked row, and every bench of
+       signoff/durvek.toml that holds them simulates their extraction.
+     - signoff/wta.toml (wta_block_loop_stability) and signoff/dcell.toml
+       (dcell_full_scale): SIGNOFF PASS, zero DRC errors in KLayout and
+       Magic, LVS match, a layout fault each caught by LVS.
+   * - 21
+     - Circuit faults stop being caught once their block is drawn,
+       since the benches then simulate the extraction.
+     - serious
+     - dcell_small_b_gate_on_x is now a patch of layout/dcell.py built
+       with make layout. The input capacitor slip of the
+       winner-take-all moves no row that holds without it on the
+       extraction, so the second circuit fault is now in the comparator,
+       which stays a schematic (comparator_mirror_swapped).
+     - Faults check of signoff/durvek.toml: dcell_small_b_gate_on_x
+       fails model_row_error, comparator_mirror_swapped fails wta_tie.
+       wta_input_cap_shorted is kept as a listed miss (README).
+   * - 22
+     - A shorter evaluation sequence spends the window that offset
+       repairs may take. Earlier repairs pushed row settling to 51 to
+       69 ns.
+     - serious
+     - Project rows row_settling_window and wta_release at 40 ns, and
+       the dead band read at 60 ns as well as 100 ns.
+     - row_settling_window (@ROW_SETTLE@ ns worst) and wta_release
+       (@REL_WORST@ ns worst) are not met and stand in signoff/pending
+       with their attempts. The drawn winner-take-all's node charge sets
+       both. wta_deadband_60ns @DB60@% of IB worst (stretch).
+   * - 23
+     - About 160 more mismatch samples, six more classify runs and the
+       extracted netlists would take CI past its 30 minute aim.
+     - moderate
+     - mismatch_wta sweeps 81 points where it swept 801, the 1.5% run
+       shares its deck with classify, and the README lists each
+       testbench's time in the CI run.
+     - .ci/run on 8 cores: @CI_MIN@ minutes (README).
+   * - 24
+     - Items 3, 4 and 10 of this table still gave figures of earlier
+       designs.
+     - minor
+     - Refreshed from the run the README names.
+     - Items 3, 4 and 10 above.

@@ -267,9 +267,11 @@ Input-node wiring of the first winner-take-all drawing
 Input capacitor no longer sets the loop's margin
    On the extraction, the wiring and devices on each input node carry
    more capacitance than the 0.13 pF MIM, so dropping one MIM left the
-   winner-take-all loop at 50.7 deg or more. The MIMs are now 4 by 4 um,
-   and the planted fault wta_input_cap_shorted is judged against the
-   project row wta_loop_margin.
+   winner-take-all loop at 50.7 deg or more. The MIMs are now 4 by 4 um.
+   The planted slip that lands one MIM's top plate on vss then lowers the
+   margin at 4 uA by 3 to 5 deg and slows release at ss_cold by 11 ns, but
+   no row that holds without it fails, so it is kept as a listed miss
+   and the comparator carries the second circuit fault.
 
 Ratio broken by mixed finger widths
    The first cell drawing split only the small pair device into 2 um
@@ -301,7 +303,9 @@ T1 degeneration took M8's headroom
    T1 nfet_01v8_lvt w=40 l=0.5 over 8 kOhm lowered the winner-take-all's
    offset, but with T2 narrowed to w=20 for speed the winner node rose
    until M8 had 70 mV of VSD against 85 mV of vdsat at ss_cold in the
-   ripple trough with 16.6 uA.
+   ripple trough with 16.6 uA. T1 is now w=80 over 5 kOhm, which leaves
+   61 mV above vdsat and an offset near 0.7% of IB, at the cost of drain
+   charge on the input nodes.
 
 Uneven reset kick resolved a tie
    With 3 by 3 um input capacitors, the tied case of wta_step at ff_hot
@@ -315,3 +319,29 @@ Winner-take-all wiring slows the row
    the capacitance on the input diodes alone gave 41 ns, and scaling
    every extracted capacitor by 0.52 gave 39 ns, so the drawing's
    wiring as a whole sets the row's settling.
+
+Faster winner-take-all lost a crowded decision
+   Shared drain diffusions on M8 and T1 cut each input node by about
+   40 fF, and narrower mirrors (w=40 or w=60) cut it further, which
+   brought release and row settling to 40 to 44 ns. With those drawings
+   decision_mismatch at ff_hot ended with no comparator high on one
+   crowded vector in one or two of 40 samples, because the offset rose
+   to 0.76 to 0.88% of IB. The separate-drain drawing with w=80 mirrors
+   was kept, and the 40 ns window rows stand in signoff/pending.
+
+Mismatch rows ran at tt alone
+   With corners = ["tt"] taken out, signoff still drew mismatch samples
+   at the typical corner only. Each mismatch row now lists its three
+   corners.
+
+Mismatch testbench of the winner-take-all too slow
+   mismatch_wta swept 801 points with gmin stepping at most of them, 20 s
+   a sample and 60 s on the extraction. Its balance point interpolates
+   to the same figure within 0.0001 uA from an 81-point sweep, which it
+   now uses.
+
+Dead band testbench out of memory
+   The first wta_deadband ran 32 copies of the winner-take-all side by
+   side, one a gap. On the extraction it took 3.8 GB and more than
+   6 minutes. It now bisects the gap with one copy, 14 transients of about
+   2 s each.

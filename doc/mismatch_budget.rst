@@ -6,109 +6,93 @@ every other row's after each block in the path has added its own offset,
 and when the winner then takes enough of the winner-take-all's tail to
 trip its comparator inside the evaluation window. The committed vectors
 leave a gap of at least 4% of IB (0.8 uA) between the two smallest
-distances, on row currents near 16 uA. At tt the four crowded vectors
-have gaps of 0.88 to 1.03 uA. The budget below gives, for each block in
-the decision path, the sigma of the difference between two rows that the
-block alone adds, referred to the row current and given in % of IB.
-Blocks are independent, so their sigmas add in quadrature.
+distances, on row currents near 16 uA. The four crowded vectors have gaps
+of @CROWD_GAPS@. The budget below gives, for each block in the decision
+path, the sigma of the difference between two rows that the block alone
+adds, referred to the row current and given in % of IB. Blocks are
+independent, so their sigmas add in quadrature.
 
-Every figure is at tt (1.8 V, 27 C) over 40 fixed-seed mismatch samples
-of the PDK's local variation, unless the table says otherwise. The core is
-simulated from its extracted layout and every other block from its
-schematic. The testbenches use .op or a DC sweep, so a sample takes about
-a second. The figures at x = t, full difference, and for the
-winner-take-all and comparator are those of the whole ``signoff run
-signoff/durvek.toml`` (rows cell_offset, wta_offset, comparator_offset);
-the others come from the command given beside them.
+Every figure comes from 40 fixed-seed mismatch samples of the PDK's local
+variation at each corner, in the whole ``signoff run
+signoff/durvek.toml`` that the README names. The core, the cells and the
+winner-take-all are simulated from their extracted layouts, and the
+comparators from their schematic. The testbenches use .op or a DC sweep,
+so a sample takes one to eight seconds. A sigma from 40 samples has a
+standard error of about 11%.
 
 Budget
 ------
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 10 50
+   :widths: 40 12 12 12 12
 
-   * - Block
-     - Sigma, % of IB
-     - Share of the 4% gap
-     - Command
-   * - Distance cells, four a row, x = t
-     - 0.75
-     - 19%
-     - ``signoff run signoff/durvek.toml`` (row cell_offset)
-   * - Distance cells, 40% of full difference
-     - 1.04
-     - 26%
-     - ``signoff sim signoff/durvek.toml mismatch_cells --corner tt --samples 40 --at distance=0.4``
-   * - Distance cells, full difference
-     - 0.90
-     - 23%
-     - ``signoff run signoff/durvek.toml`` (row cell_offset)
-   * - Row amplifier, two rows
-     - 0.30
-     - 8%
-     - the same run (``row_amp_pct_ib`` of mismatch_cells)
-   * - Winner-take-all cell with its input mirror (M7, M8, T1, T2)
-     - 1.12
-     - 28%
-     - ``signoff run signoff/durvek.toml`` (row wta_offset)
-   * - The same at ss_cold
-     - 1.11
-     - 28%
-     - ``signoff sim signoff/durvek.toml mismatch_wta --corner ss_cold --samples 40``
-   * - Comparator trip current (4.53 uA mean)
-     - 1.42
-     - see below
-     - ``signoff run signoff/durvek.toml`` (row comparator_offset)
-   * - Sum in quadrature, cells at 40%
-     - 1.56
-     - 39%
-     -
+   * - Block, sigma in % of IB
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row limit
+@BUDGET_ROWS@
 
-The 4% gap sits at 2.6 sigma of this sum, and the crowded vectors' own
-gaps at tt (4.4 to 5.2% of IB) at 2.8 to 3.3 sigma. decision_mismatch,
-the whole-path testbench, decides all four crowded vectors right in every
-one of its 40 samples (160 of 160 decisions, ``signoff sim signoff/durvek.toml
-decision_mismatch --corner tt --samples 40``). Over 16 samples of the
-classify testbench with ripple, every sample decided all eight vectors
-right, 128 of 128 (doc/classify_mismatch.rst).
+The row limits add up to 1.28% of IB in quadrature, so the sum stays
+under 1.33%, a third of the 4% gap, at every corner while the rows hold.
+The comparator figure is its own trip spread and is not referred to the
+rows, because a winner that has split from its runner-up takes most of
+the 8 uA tail, far above the trip.
 
-The cell figure is the difference between the summed outputs of two rows
-of four cells at equal inputs, read through 0 V probes between the cells
-and the row bus. The row amplifier figure is the difference between the
-two row outputs with the cells' own difference added back. The
-winner-take-all figure is the input difference at which two cells near
-16 uA draw equal tail current, rows 2 and 3 held at 12 uA. The comparator
-figure is its own trip spread. It is not referred to the rows, because a
-winner that has split from its runner-up takes most of the 8 uA tail, far
-above the trip.
+Dead band
+---------
+
+A near tie resolves slowly, so a small lead can leave every comparator
+low when they are read. wta_deadband finds, by bisection, the smallest
+lead of one row over three tied rivals near 16 uA that trips that row's
+comparator alone, with ripple on, read 100 ns after release (the
+sequencer's window) and 60 ns after release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read after release
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+@DEADBAND_ROWS@
+
+A decision fails when the offsets take the gap below the dead band, so
+the margin is the gap less the dead band: @MARGIN_TEXT@
+
+decision_mismatch, the whole-path testbench with ripple, decided all four
+crowded vectors right in every one of 40 samples at each corner
+(@DM_TEXT@). Before the winner-take-all was drawn, 16 samples of the
+classify testbench with ripple at tt decided 128 of 128 vectors right
+(doc/classify_mismatch.rst); that record was not run again.
 
 Design for matching
 -------------------
 
 The winner-take-all's input offset is set by two matched stages. M7 and
-M8 (pfet_01v8_lvt w=80 l=1, the PDK's largest matching constant) each sit
+M8 (pfet_01v8_lvt w=80 l=1, the kit's widest bin at that length) each sit
 on 9 kOhm of wide high-resistance poly, which divides their threshold
-mismatch by about 2.7 and adds a resistor spread near 0.15%. T1
-(nfet_01v8_lvt w=20 l=1) sits on 5 kOhm. Headroom at ss, -40 C bounds both
-resistors, because the winner node carries T1's VGS and resistor drop and
-T2's VGS with body effect, and M8 must stay saturated above it. With the
-largest row current (16.6 uA) in the ripple trough, M8 keeps 0.136 V of
-VSD against 0.08 V of vdsat. T1's gate area is held at 20 um2, because a
-larger T1 disturbs vc when a losing node reaches ground, and that moved
-row settling past its limit.
+mismatch by about 2.7. T1 (nfet_01v8_lvt w=80 l=0.5, in weak inversion)
+sits on 5 kOhm. Headroom at ss, -40 C bounds both resistors, because the
+winner node carries T1's VGS and resistor drop and T2's VGS with body
+effect, and M8 must stay saturated above it. With 16.6 uA on the winner
+in the ripple trough, M8 keeps about 61 mV of VSD above its vdsat on the
+extraction. The drawing (layout/wta.py) interleaves the fingers of the
+four cells' M7 and M8 about one centre with dummies at both ends, puts
+their resistors in one interdigitated array with dummies, and matches the
+T1 and T2 arrays the same way.
 
-The cells' full-difference figure is their tails' spread, since one
-small device then carries its whole tail. The tails are pfet_01v8_lvt
-w=16 l=4 (64 um2, about 1% current spread at 4 uA), at the W/L of 4 that
-the headroom at ss_cold and the top of the input range allows. At x = t
-the pair devices (w=4 l=1) dominate, and their gate area is the load that
-each divider's compensation is set for.
-
-The dead band is the other limit. When two near-tied cells share the tail,
-neither may trip its comparator within the 100 ns after release. The
-input node capacitors are 0.13 pF, the least that keeps the loop's phase
-margin at 58 deg or more, so a near tie splits sooner.
+The cell's full-difference figure is its tails' spread, since one small
+device then carries its whole tail. The tails are pfet_01v8_lvt w=24 l=6
+(144 um2) at the W/L of 4 that the headroom at ss_cold and the top of the
+input range allows. At x = t and 40% the pair devices (w=6 l=1.5, W/L 4
+kept so the law keeps its spread) dominate. The drawing (layout/dcell.py)
+places each pair's small device at the centre of its seven large units
+with dummies at both ends, every unit as two equal half fingers, and the
+two tails and the two cascodes interleaved. The comparator's mirror is at
+l=1.5 with the W/L of before.
 
 Testbenches
 -----------
@@ -125,23 +109,79 @@ Testbenches
      - cells_pct_ib, row_amp_pct_ib, row_pct_ib
    * - mismatch_wta
      - wta with its comparators, vbn from a reference diode, DC sweep of
-       the difference between rows 0 and 1
+       the difference between rows 0 and 1 over 2 uA in 0.05 uA steps
      - offset_pct_ib
    * - mismatch_comparator
      - one comparator loaded by a buffer, DC sweep of its input current
      - trip_ua, trip_pct_ib
+   * - wta_deadband
+     - wta with comparators and capture flops, ripple on, reset through
+       the sequencer's buffer; row 3 leads three tied rows near 16 uA by
+       a gap bisected seven times between 0.2 and 6% of IB
+     - deadband_100ns_pct_ib, deadband_60ns_pct_ib
    * - decision_mismatch
      - durvek_analog on the four crowded vectors, ripple on, wta_reset
        from a PWL source through 1 kOhm and 1 pF with the sequencer's
        timing (reset 40 ns, comparators read 100 ns after release)
      - correct, of 4
 
-The rows cell_offset, wta_offset and comparator_offset hold these sigmas
-at tt so that a regression shows, and decision_mismatch requires every
-sample to decide all four crowded vectors right.
+Attempts on the drawn blocks
+----------------------------
 
-Attempts on the winner-take-all
--------------------------------
+Each attempt ran on the extraction. Offsets are 40-sample sigmas in % of
+IB; a change of the extracted netlist redraws the samples. Headroom is
+M8's VSD less its vdsat at ss_cold in the ripple trough with 16.6 uA on
+the winner. Release and row settling are the wta_step and row_step
+figures at their worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Drawing and sizes
+     - Offset, worst corner
+     - Other figures
+   * - First drawing, T1 w=40 l=0.5 over 8 kOhm, T2 w=40, 0.13 pF MIM
+     - 0.98 (tt, schematic)
+     - release 54 to 56 ns, dead band at 100 ns 2.2 to 2.4%
+   * - The same with 4 by 4 um MIMs and T2 w=20
+     - 0.93
+     - release 42.3 ns, dead band 1.4 to 1.65%, headroom -15 mV; not kept
+   * - 3 by 3 um MIMs
+     - 1.03 to 1.07
+     - the tied case resolved at ff_hot (one comparator high); not kept
+   * - Reset coupling balanced by moving the MIMs under the T1 resistors
+     - 1.08 to 1.11
+     - release 43.5 ns, dead band at 60 ns 2.51%; not kept
+   * - T1 over 5 or 6 kOhm, T1 l=1, T1 w=60, tail 10 uA (several)
+     - 0.94 to 1.29
+     - headroom restored, but each lost offset, margin or speed; not kept
+   * - Two rows about the channel, T1 w=80 over 5 kOhm (built now)
+     - @WTA_WORST@
+     - headroom +61 mV, release @REL_WORST@ ns, row settling @ROW_SETTLE@ ns,
+       loop margin at 4 uA @WTA_PM@ deg
+   * - The same with shared drains on M8 and T1
+     - 0.76
+     - release 41.8 ns, row settling 43.6 ns, margin 48.6 deg,
+       decision_mismatch at ff_hot 38 of 40 samples; not kept
+   * - Shared drains and M7, M8 at w=40 or w=60
+     - 0.80 to 0.88
+     - release 39.8 to 40.8 ns, row settling 40.5 to 41.7 ns, margin
+       46.8 to 47.8 deg, decision_mismatch at ff_hot 9 of 10 samples;
+       not kept
+   * - Cell: pairs w=6 l=1.5 and tails w=24 l=6, one row over a channel,
+       170 um wide
+     - 0.87 at 40% (schematic)
+     - row loop 59.5 deg and row settling 51 ns at ff_hot; not kept
+   * - Cell: shared drains, 134 um wide
+     - 0.67 at 40%
+     - row loop 61.8 deg, row settling 44.6 ns at ff_hot; not kept
+   * - Cell: pair b under pair a, out on a 30 um metal4 strip (built now)
+     - @CELL_WORST@
+     - row loop @ROW_PM@ deg worst, 4.7 fF of bus wiring a cell
+
+Attempts on the winner-take-all's schematic
+-------------------------------------------
 
 Each attempt ran at tt on the schematic of the winner-take-all, with the
 vector sets, cells and core as they stood at the time. Row settling is
@@ -182,8 +222,8 @@ the row_step figure at tt unless stated.
    * - The same with cell tails w=16 l=4 (schematic core)
      - decision_mismatch 38 of 40
      - row settling 20 ns
-   * - As built now: the same with 0.13 pF input capacitors and T1 over
-       5 kOhm
+   * - The same with 0.13 pF input capacitors and T1 over 5 kOhm,
+       signed off before the blocks were drawn
      - wta offset 1.12%; decision_mismatch 40 of 40, 160 of 160
      - every row met at the three corners and at the crossings; row
        settling 36 to 39 ns at the three corners

@@ -105,11 +105,12 @@ the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list in signoff/pending.
 
 ```
-make                # sequencer for d_cosim, bench stimuli and the core's GDS
+make                # sequencer for d_cosim, bench stimuli and the drawn blocks' GDS
 make classify       # the whole classifier at the typical corner
 make test           # the tests of the measurement scripts and vectors
 make signoff        # signoff run on signoff/durvek.toml, every corner
-make layout         # the core's GDS from layout/core.py, into build/gds
+                    # (signoff run signoff/core.toml, wta.toml, dcell.toml for the drawn blocks)
+make layout         # GDS of the core, winner-take-all and distance cell, into build/gds
 make logic          # the logic bench and reset test in Icarus
 make flow           # the stock OpenROAD flow on the sequencer, into build/flow
 ```
@@ -124,9 +125,9 @@ the model bench's folder.
 
 `make crossings` runs the short benches and classify at the crossing corners
 and rewrites doc/crossings.rst; `make classify-mismatch` runs classify over
-16 mismatch samples and rewrites doc/classify_mismatch.rst; `make
-layout-png` redraws doc/core_layout.png. All three are slow and run by
-hand.
+16 mismatch samples and rewrites doc/classify_mismatch.rst. Both are slow
+and run by hand. `make layout-png` redraws the pictures of the three drawn
+blocks in doc/ with layout/render.py.
 
 `make dcell-law` sweeps the distance cell on a row of the core at the
 three signoff corners and the five crossings and rewrites the law tables
@@ -144,6 +145,6 @@ committed.
 | model/ | real-number SystemVerilog model, its parameter bench and tables, and the drivers of the model runs |
 | flow/ | config.mk, constraints and the script that runs the stock OpenROAD flow and reads back its timing |
 | scripts/, tests/ | measurement scripts, vector and law generators, their tests; tests/cases holds the vectors and law tables, tests/faults the planted faults |
-| layout/ | klayout.db script that draws the core, and its renderer |
-| signoff/ | durvek.toml and core.toml, the locked limits, pending; crossings/ holds the crossing corners, outside CI |
-| doc/ | datasheet and its curves, design review, design failures, mismatch budget, crossing runs, classification under mismatch, model records, core layout picture |
+| layout/ | klayout.db scripts that draw the core, the winner-take-all and the distance cell, and their renderer |
+| signoff/ | durvek.toml, and core.toml, wta.toml and dcell.toml for the drawn blocks, the locked limits, pending; crossings/ holds the crossing corners, outside CI |
+| doc/ | datasheet and its curves, design review, design failures, mismatch budget, crossing runs, classification under mismatch, model records, pictures of the three layouts |
