@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before circuit work: once on the architecture,
 and once more on the plan and the specification. Each finding names a
 failing case. The table gives the fix now in the design and the test or run
-that covers it, with its result. Figures are from the schematic, from the
-sign-off run named in the README's results table unless stated otherwise.
+that covers it, with its result. Figures are from the sign-off run named
+in the README's results table, with each block simulated as the README
+says, unless stated otherwise. Items superseded by later ones say so.
 
 Architecture review
 -------------------
@@ -35,7 +36,7 @@ Architecture review
      - serious
      - About 100 kOhm per divider (tau about 12 ns), bottom capacitor set
        by the fanout parameter.
-     - Project row divider_settling (divider_step): under 0.02 mV at
+     - Project row divider_settling (divider_step): at most 0.42 mV at
        tt, ss_cold and ff_hot against 1 mV.
    * - 3
      - Lazzaro loop with a 4 uA tail and 1 pF on vc has 7 to 15 degrees
@@ -45,14 +46,14 @@ Architecture review
        drawn winner-take-all carries about 90 fF of wiring and device
        charge on each input node, so the MIM there is 4 by 4 um.
      - Locked row wta_loop_stability on the extracted winner-take-all
-       (@WTA_PM@ degrees worst, ff_hot at 4 uA) and project rows
+       (52.2 degrees worst, ff_hot at 4 uA) and project rows
        wta_release and wta_tie (wta_step).
    * - 4
      - Row settling is worst at ff_hot, where node A slews on the return
        step.
      - moderate
      - Node A 0.39 pF, IK 4 uA, row_step runs both edges.
-     - Locked row row_settling: @ROW_SETTLE@ ns worst (@ROW_SETTLE_WHERE@), with
+     - Locked row row_settling: 48.7 ns worst (ss_cold), with
        the core, cells and winner-take-all extracted.
    * - 5
      - Body effect on the cell pair takes the dcell headroom at ss_cold.
@@ -107,11 +108,11 @@ Second review
      - Three losers 4% of IB below the winner leave no comparator high
        within the window.
      - serious
-     - Comparator trip near 5 uA of the 8 uA tail (0.8 mirror; @TRIP_MEAN@ uA
+     - Comparator trip near 5 uA of the 8 uA tail (0.8 mirror; 4.60 uA
        mean at tt in mismatch_comparator). One crowded vector per
        template in the 4% set.
-     - wta_step crowded case settles in @CROWD_LOW@ to @CROWD_HIGH@ ns on the
-       extracted winner-take-all. wta_deadband: a lead of @DB100@% of IB
+     - wta_step crowded case settles in 39.9 to 47.7 ns on the
+       extracted winner-take-all. wta_deadband: a lead of 1.56 to 1.97% of IB
        or more decides inside the 100 ns window. classify crowded vectors
        at the three corners.
    * - 11
@@ -156,7 +157,7 @@ fixed-seed mismatch samples on eight further 4% dominance vectors.
        its input mirror dominated (sigma 5.3% of IB against a 4% gap).
        It now has source resistors under M7, M8 and T1 (1.12%), the cell
        tails are w=16 l=4, and the input node capacitors are smaller
-       (items 15 to 17 below).
+       (items 15 to 17 below). Superseded by item 18.
      - Project rows cell_offset, wta_offset, comparator_offset and
        decision_mismatch (40 samples at tt, four crowded vectors):
        decision_mismatch decides every sample right. make
@@ -217,6 +218,8 @@ comparator, and ran mismatch on the winner-take-all alone.
        ss_cold, vdd 1.66 V and ground at 25 mV, winner 16.6 uA: M8 has
        0.136 V of VSD against 0.079 V of vdsat.
        wta_step at ss_cold with ripple (crowded winner at 16 uA): 33 ns.
+       Schematic figures before the drawing; T1 is now w=80 over
+       5 kOhm and M8 keeps 61 mV above vdsat on the extraction (item 18).
    * - 16
      - The plan's own decision_mismatch figure, 37 of 40 samples, misses
        the project row, and the budget leaves out the dead band in which
@@ -227,13 +230,15 @@ comparator, and ran mismatch on the winner-take-all alone.
        and the input node capacitors to 0.13 pF, so a near tie splits
        inside the 100 ns window.
      - decision_mismatch: 40 of 40 samples decide all four crowded
-       vectors (row decision_mismatch, 40 samples at tt).
+       vectors at tt, ss_cold and ff_hot. The input capacitors are now
+       4 by 4 um on the drawn winner-take-all, and the dead band has its
+       own rows (item 18).
    * - 17
      - The offset budget is given at tt only. The review found the
        winner-take-all's sigma 1.5 times larger at ss and -40 C.
      - minor
-     - None. The mismatch rows are held at tt, where the specification
-       sets its fixed-seed runs. The figure at ss_cold is recorded.
+     - None at the time: the mismatch rows were held at tt. Superseded
+       by item 19, which runs them at the three corners.
      - mismatch_wta at ss_cold over 40 samples: sigma 1.11% of IB
        (doc/mismatch_budget.rst).
 
@@ -267,11 +272,11 @@ no topology, so no further architecture review was held for them.
      - Cell pair devices w=6 l=1.5 and tails w=24 l=6, comparator mirror
        at l=1.5, and the winner-take-all's T1 at w=80 over 5 kOhm. The
        quadrature sum of cells, row amplifier and winner-take-all is
-       @SUM_RANGE@% of IB over the three corners (doc/mismatch_budget.rst),
+       0.94 to 1.15% of IB over the three corners (doc/mismatch_budget.rst),
        and the rows cell_offset, row_amp_offset and wta_offset hold
        budgets of 0.95, 0.4 and 0.75% that add up to 1.28%. The dead band
        is measured beside the offsets.
-     - decision_mismatch: @DM_RESULT@. Rows wta_deadband and
+     - decision_mismatch: all four crowded vectors right in every one of 40 samples at tt, ss_cold and ff_hot. Rows wta_deadband and
        wta_deadband_60ns (wta_deadband testbench).
    * - 19
      - Mismatch is measured at tt only, apart from one winner-take-all
@@ -312,10 +317,10 @@ no topology, so no further architecture review was held for them.
      - serious
      - Project rows row_settling_window and wta_release at 40 ns, and
        the dead band read at 60 ns as well as 100 ns.
-     - row_settling_window (@ROW_SETTLE@ ns worst) and wta_release
-       (@REL_WORST@ ns worst) are not met and stand in signoff/pending
+     - row_settling_window (48.7 ns worst) and wta_release
+       (47.7 ns worst) are not met and stand in signoff/pending
        with their attempts. The drawn winner-take-all's node charge sets
-       both. wta_deadband_60ns @DB60@% of IB worst (stretch).
+       both. wta_deadband_60ns 2.83% of IB worst (stretch).
    * - 23
      - About 160 more mismatch samples, six more classify runs and the
        extracted netlists would take CI past its 30 minute aim.

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first transistor-level circuit was
-built at the typical corner, with its cause and the fix now in the design.
+Each entry is a failure met while the circuit was built, drawn and
+resized, with its cause and the fix now in the design.
 
 Distance cell and divider
 -------------------------
@@ -345,3 +345,12 @@ Dead band testbench out of memory
    side, one a gap. On the extraction it took 3.8 GB and more than
    6 minutes. It now bisects the gap with one copy, 14 transients of about
    2 s each.
+
+Drawn cell slip followed by the model
+   dcell_small_b_gate_on_x, moved into layout/dcell.py, no longer made
+   model_row_error fail. In the extraction of the patched drawing pair
+   a's small drain is also left off out, so the cell gives a nearly
+   constant 0.44 uA, which the model's law fits within 0.003 uA. The slip
+   is now a layout fault of signoff/dcell.toml, caught by LVS, and the
+   model's circuit fault puts pair b's tail on vbpc, which gives 15% of
+   IB of model error at tt.

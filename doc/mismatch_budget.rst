@@ -7,7 +7,7 @@ and when the winner then takes enough of the winner-take-all's tail to
 trip its comparator inside the evaluation window. The committed vectors
 leave a gap of at least 4% of IB (0.8 uA) between the two smallest
 distances, on row currents near 16 uA. The four crowded vectors have gaps
-of @CROWD_GAPS@. The budget below gives, for each block in the decision
+of 0.93 to 1.02 uA at tt, 1.00 to 1.15 uA at ss_cold and 0.85 uA at ff_hot (4.25 to 5.8% of IB). The budget below gives, for each block in the decision
 path, the sigma of the difference between two rows that the block alone
 adds, referred to the row current and given in % of IB. Blocks are
 independent, so their sigmas add in quadrature.
@@ -32,7 +32,46 @@ Budget
      - ss_cold
      - ff_hot
      - Row limit
-@BUDGET_ROWS@
+   * - Distance cells, four a row, x = t
+     - 0.42
+     - 0.50
+     - 0.36
+     - 0.95
+   * - Distance cells, 40% of full difference
+     - 0.67
+     - 0.88
+     - 0.54
+     - 0.95
+   * - Distance cells, full difference
+     - 0.62
+     - 0.60
+     - 0.58
+     - 0.95
+   * - Row amplifier, two rows
+     - 0.30
+     - 0.36
+     - 0.26
+     - 0.4
+   * - Winner-take-all cell with its input mirror
+     - 0.67
+     - 0.65
+     - 0.68
+     - 0.75
+   * - Comparator trip current
+     - 0.94
+     - 1.18
+     - 0.78
+     - 1.8
+   * - Sum in quadrature, cells at their worst distance
+     - 0.99
+     - 1.15
+     - 0.94
+     - 1.33 (budget)
+   * - 4% gap in sigmas of the sum
+     - 4.0
+     - 3.5
+     - 4.3
+     - at least 3
 
 The row limits add up to 1.28% of IB in quadrature, so the sum stays
 under 1.33%, a third of the 4% gap, at every corner while the rows hold.
@@ -57,14 +96,27 @@ sequencer's window) and 60 ns after release.
      - ss_cold
      - ff_hot
      - Limit
-@DEADBAND_ROWS@
+   * - 100 ns (the sequencer's window)
+     - 1.70
+     - 1.56
+     - 1.97
+     - 2.0
+   * - 60 ns
+     - 2.38
+     - 2.15
+     - 2.83
+     - 2.5 (stretch, not met at ff_hot)
 
 A decision fails when the offsets take the gap below the dead band, so
-the margin is the gap less the dead band: @MARGIN_TEXT@
+the margin is the gap less the dead band: the bare 4% gap less the
+dead band lies at 2.3, 2.1 and 2.2 sigma of the sum at tt, ss_cold and
+ff_hot, and the crowded vectors' own gaps less the dead band at 3.0, 3.0
+and 2.4 sigma. The dead band, not the offsets, now takes the larger share
+of the gap.
 
 decision_mismatch, the whole-path testbench with ripple, decided all four
 crowded vectors right in every one of 40 samples at each corner
-(@DM_TEXT@). Before the winner-take-all was drawn, 16 samples of the
+(160 of 160 decisions at each corner). Before the winner-take-all was drawn, 16 samples of the
 classify testbench with ripple at tt decided 128 of 128 vectors right
 (doc/classify_mismatch.rst); that record was not run again.
 
@@ -157,9 +209,9 @@ figures at their worst corner.
      - 0.94 to 1.29
      - headroom restored, but each lost offset, margin or speed; not kept
    * - Two rows about the channel, T1 w=80 over 5 kOhm (built now)
-     - @WTA_WORST@
-     - headroom +61 mV, release @REL_WORST@ ns, row settling @ROW_SETTLE@ ns,
-       loop margin at 4 uA @WTA_PM@ deg
+     - 0.68
+     - headroom +61 mV, release 47.7 ns, row settling 48.7 ns,
+       loop margin at 4 uA 52.2 deg
    * - The same with shared drains on M8 and T1
      - 0.76
      - release 41.8 ns, row settling 43.6 ns, margin 48.6 deg,
@@ -177,8 +229,8 @@ figures at their worst corner.
      - 0.67 at 40%
      - row loop 61.8 deg, row settling 44.6 ns at ff_hot; not kept
    * - Cell: pair b under pair a, out on a 30 um metal4 strip (built now)
-     - @CELL_WORST@
-     - row loop @ROW_PM@ deg worst, 4.7 fF of bus wiring a cell
+     - 0.88 at 40% (ss_cold)
+     - row loop 66.0 deg worst, 4.7 fF of bus wiring a cell
 
 Attempts on the winner-take-all's schematic
 -------------------------------------------

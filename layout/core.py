@@ -38,6 +38,7 @@ class Core:
         self.drops = []      # (x, y_from, net)
         self.stripes = []    # m2 boxes already drawn, for free-column search
         self.diff_boxes = []
+        self.ports = PORTS
 
     def box(self, layer, x1, y1, x2, y2):
         b = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -174,6 +175,12 @@ class Core:
             y -= width // 2 + (1500 if net in spaced else 300)
         return y
 
+    def write(self, path):
+        bounds = self.cell.bbox()
+        self.box("boundary", bounds.left, bounds.bottom, bounds.right, bounds.top)
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.layout.write(path)
+
     def is_free(self, x, y_from, net):
         return self.free_column(x, y_from, self.tracks[net][0], net) == x
 
@@ -190,7 +197,7 @@ class Core:
             self.box("m1", min(xs) - 300, track_y - width // 2, max(xs) + 300, track_y + width // 2)
             for x in xs:
                 self.square("via1", x, track_y, 150)
-            if net in PORTS:
+            if net in self.ports:
                 self.cell.shapes(self.index["m1label"]).insert(
                     db.Text(net, db.Trans(min(xs) - 150, track_y)))
 
@@ -270,11 +277,7 @@ def build(path):
         x += 100
     core.connect(core.strap(x, strap_y, "iref", "vbn"))
     core.draw_tracks()
-
-    bounds = core.cell.bbox()
-    core.box("boundary", bounds.left, bounds.bottom, bounds.right, bounds.top)
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    core.layout.write(path)
+    core.write(path)
 
 
 if __name__ == "__main__":

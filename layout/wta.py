@@ -3,7 +3,6 @@ their resistors above a channel of metal1 tracks, the nfets, MIM capacitors and 
 sink resistors mirrored below it."""
 
 import math
-import os
 import sys
 
 import klayout.db as db
@@ -69,6 +68,7 @@ class Wta(Core):
     def __init__(self):
         super().__init__()
         self.cell.name = "wta"
+        self.ports = PORTS
         self.index["polyres"] = self.layout.layer(66, 13)
         self.index["rpm"] = self.layout.layer(86, 20)
         self.flip = None
@@ -213,16 +213,6 @@ class Wta(Core):
             self.spans[net + ".p"].append(x)
             x += 700
 
-    def draw_tracks(self):
-        for net, xs in self.spans.items():
-            track_y, width = self.tracks[net]
-            self.box("m1", min(xs) - 300, track_y - width // 2, max(xs) + 300, track_y + width // 2)
-            for x in xs:
-                self.square("via1", x, track_y, 150)
-            if net in PORTS:
-                self.cell.shapes(self.index["m1label"]).insert(
-                    db.Text(net, db.Trans(min(xs) - 150, track_y)))
-
 
 def build(path):
     wta = Wta()
@@ -300,11 +290,7 @@ def build(path):
         wta.place_mim(x, flip - depth, nm(CIN_W), nm(CIN_L), plate_net, "vss")
     wta.join(split, (lvt.left + lvt.width() // 3) // 100 * 100)
     wta.draw_tracks()
-
-    bounds = wta.cell.bbox()
-    wta.box("boundary", bounds.left, bounds.bottom, bounds.right, bounds.top)
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    wta.layout.write(path)
+    wta.write(path)
 
 
 if __name__ == "__main__":

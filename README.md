@@ -36,66 +36,127 @@ the index.
 
 ## Results
 
-Figures from the whole `signoff run` of signoff/durvek.toml and
-signoff/core.toml in continuous integration, worst over the corners tt
-(1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C). The core
-(row amplifiers and bias) is simulated from its layout as Magic extracts
-it. Every other block is simulated from its schematic with estimated wire
-loads, and mismatch rows use 40 fixed-seed samples at tt. The model rows
-compare the real-number model with those transistors at each corner. The
-logic and flow rows run once, since RTL has no process corner and the
-flow times its own slow and fast Liberty corners. signoff's own table
-labels every row of signoff/durvek.toml as met on the schematic; the
-netlist of each run (cells.spice in its folder) shows the core as Magic
-extracts it, so the source column here follows the netlist.
+Figures from the whole `signoff run` of each configuration in .ci/run on a
+clean clone of commit @COMMIT@, worst over the corners tt (1.8 V, 27 C),
+ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C). The core (row
+amplifiers and bias), the winner-take-all and the distance cell are
+simulated from their layouts as Magic extracts them. The dividers and
+comparators are simulated from their schematics with estimated wire
+loads. Mismatch rows use 40 fixed-seed samples at each of the three
+corners. The model rows compare the real-number model with those
+transistors at each corner. The logic and flow rows run once, since RTL
+has no process corner and the flow times its own slow and fast Liberty
+corners. signoff's own table labels every row of signoff/durvek.toml as
+met on the schematic, because the dividers and comparators are; the
+netlist of each run (cells.spice in its folder) holds the three drawn
+blocks as extracted, so the source column here follows the netlist.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Correct vectors of eight (4% gap), ripple on | at least 8 | 8 | every corner | extracted core |
-| Correct vectors of eight (4% gap), quiet supplies | at least 8 | 8 | every corner | extracted core |
-| Strobe to valid, ripple on | at most 250 ns | 200.2 ns | ss_cold | extracted core |
-| Row supply sensitivity, DC to 1 MHz | at most 2 uA/V | 0.33 uA/V | ss_cold, full distance | extracted core |
-| Row gain error, 0 to 80% of IB | at most 2% | 0.11% | ff_hot | extracted core |
-| Row 1% settling, both edges | at most 50 ns | 38.7 ns | ss_cold | extracted core |
-| Row loop phase margin, 0 and 80% input | at least 60 deg | 67.6 deg | ff_hot, 80% | extracted core |
-| Winner-take-all phase margin, 4 and 16 uA | at least 45 deg | 58.1 deg | ff_hot, 4 uA | schematic |
-| Row output sigma at zero input, 40 samples | at most 0.667% of IB | 0.29% of IB | tt | extracted core |
-| Supply current over an evaluation | at most 0.5 mA | 0.28 mA | tt | extracted core |
-| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.020 mV | ff_hot | extracted core |
-| Winner-take-all release to settled comparators | at most 100 ns | 37.5 ns | ff_hot | schematic |
-| Comparators high on a tie at 16 uA | at most 0 | 0 | every corner | schematic |
-| Cell offset, two rows of four, sigma | at most 1.2% of IB | 0.90% of IB | tt, full difference | extracted core |
-| Winner-take-all offset with input mirror, sigma | at most 1.5% of IB | 1.12% of IB | tt | schematic |
-| Comparator trip, sigma | at most 1.8% of IB | 1.42% of IB | tt | schematic |
-| Crowded vectors right in every mismatch sample | at least 4 of 4 | 4 of 4 | tt, every one of 40 samples | extracted core |
-| Model against transistors on row output current | at most 3% of IB | 0.043% of IB | ff_hot | model against extracted core |
-| Vectors where model and transistors name different winners | at most 0 | 0 | every corner | model against extracted core |
+| Correct vectors of eight (4% gap), ripple on | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
+| Correct vectors of eight (4% gap), quiet supplies | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
+| Strobe to valid, ripple on | at most 250 ns | 200.2 ns | ss_cold | extracted core, cells, winner-take-all |
+| Row supply sensitivity, DC to 1 MHz | at most 2 uA/V | 0.82 uA/V | ss_cold, full distance | extracted core, cells, winner-take-all |
+| Row gain error, 0 to 80% of IB | at most 2% | 0.11% | ff_hot | extracted core, cells, winner-take-all |
+| Row 1% settling, both edges | at most 50 ns | 48.7 ns | ss_cold | extracted core, cells, winner-take-all |
+| Row loop phase margin, 0 and 80% input | at least 60 deg | 66.0 deg | ff_hot, 80% | extracted core, cells, winner-take-all |
+| Winner-take-all phase margin, 4 and 16 uA | at least 45 deg | 52.2 deg | ff_hot, 4 uA | extracted winner-take-all |
+| Row output sigma at zero input, 40 samples at tt | at most 0.667% of IB | 0.29% of IB | tt | extracted core and winner-take-all |
+| Supply current over an evaluation | at most 0.5 mA | 0.28 mA | tt | extracted core, cells, winner-take-all |
+| Model against transistors on row output current | at most 3% of IB | 0.064% of IB | ss_cold | model against the extracted blocks |
+| Vectors where model and transistors name different winners | at most 0 | 0 | every corner | model against the extracted blocks |
 | 1.5% vectors right on the model (stretch) | at least 8 | 8 | every corner | model |
 | Failed checks of the logic bench around the model | at most 0 | 0 of 572 | once | RTL and model |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | once | RTL |
 | Routing violations of the sequencer | at most 0 | 0 | once | routed layout |
 | Worst slack, slow corner, 5% derate | at least 0 ns | 0.878 ns (hold) | ss, 100 C, 1.60 V | routed layout |
 | Worst slack, fast corner, 5% derate | at least 0 ns | 0.149 ns (hold) | ff, -40 C, 1.95 V | routed layout |
+| Cell offset, two rows of four, sigma (x = t, 40%, full difference) | at most 0.95% of IB | 0.88% of IB | ss_cold, 40% | extracted core, cells, winner-take-all |
+| Row amplifier offset, two rows, sigma | at most 0.4% of IB | 0.36% of IB | ss_cold | extracted core, cells, winner-take-all |
+| Winner-take-all offset with input mirror, sigma | at most 0.75% of IB | 0.68% of IB | ff_hot | extracted winner-take-all |
+| Comparator trip, sigma | at most 1.8% of IB | 1.18% of IB | ss_cold | schematic |
+| Crowded vectors right in every mismatch sample | at least 4 of 4 | 4 of 4 | every corner, every one of 40 samples | extracted core, cells, winner-take-all |
+| Row settling inside the shorter window | at most 40 ns | 48.7 ns, not met | ss_cold | extracted core, cells, winner-take-all |
+| Winner-take-all phase margin held 20% inside its limit | at least 54 deg | 52.2 deg, not met | ff_hot, 4 uA | extracted winner-take-all |
+| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.42 mV | ss_cold | extracted core, cells, winner-take-all |
+| Winner-take-all release to settled comparators | at most 40 ns | 47.7 ns, not met | ff_hot | extracted winner-take-all |
+| Dead band, lead over three tied rows, 100 ns read | at most 2% of IB | 1.97% of IB | ff_hot | extracted winner-take-all |
+| Dead band, 60 ns read (stretch) | at most 2.5% of IB | 2.83% of IB, not met | ff_hot | extracted winner-take-all |
+| 1.5% vectors right on transistors, ripple on (stretch) | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
+| Comparators high on a tie at 16 uA | at most 0 | 0 | every corner | extracted winner-take-all |
 
-Both configurations end SIGNOFF PASS, and signoff/pending is empty. The
-core's own configuration (signoff/core.toml) has zero
-DRC errors in KLayout and Magic, an LVS match, and
-core_row_supply_sensitivity at most 0.33 uA/V on the extraction. The rows
-from divider error down are the project's own, from the design review
-(doc/design_review.rst). The three offset rows guard the mismatch budget
-(doc/mismatch_budget.rst) against regression, and decision_mismatch holds
-the decision of four crowded vectors through the whole analog path in
-every one of 40 mismatch samples. Over 16 mismatch samples with ripple,
-classify decided 128 of 128 vectors right (doc/classify_mismatch.rst).
-The runs at the crossings of the supply, temperature and process ranges
-are in doc/crossings.rst, where every row is met. The behavioural model (model/durvek_model.sv) takes its parameters from
-block simulations that the model bench makes at each corner, and agrees
-with the transistors on every row output of the eight 4% vectors. The
-logic bench (tb/durvek_tb.sv) runs the sequencer's RTL around the model,
-and the flow row comes from the kit's stock OpenROAD flow on sky130hd
-(flow/run_flow.sh). doc/datasheet.md gathers the figures and curves, and
-doc/model_records.rst holds the decision against the distance gap and the
-yield under the mismatch budget, both run on the model.
+signoff/core.toml, signoff/wta.toml and signoff/dcell.toml end SIGNOFF
+PASS: zero DRC errors in KLayout and Magic, an LVS match, their locked row
+on the extraction at the three corners, and their layout faults caught.
+signoff/durvek.toml ends SIGNOFF OPEN, with three rows in signoff/pending,
+each with its best figure and its attempts (doc/mismatch_budget.rst):
+row_settling_window, wta_release and wta_loop_margin. The drawn
+winner-take-all carries more charge on its input nodes than the schematic
+with its estimated wire loads did, and T1 at w=80, which M8's headroom
+at ss_cold needs, adds to it. Every drawing that took that charge away
+(shared drains, narrower mirrors) raised the offset enough that a crowded
+decision at ff_hot failed in one or two of 40 samples. The locked rows
+that these three tighten (row_settling at 50 ns, wta_loop_stability at
+45 deg, and wta_release's earlier 100 ns) are met.
+
+The rows from row_settling_window down are the project's own, from the
+design review (doc/design_review.rst). The offset rows hold budgets of
+0.95, 0.4 and 0.75% of IB for the cells, row amplifier and
+winner-take-all, which add up to 1.28% in quadrature, under the 1.33% at
+which the 4% gap lies at three sigma. Measured, the sum is 0.99, 1.15 and
+0.94% at tt, ss_cold and ff_hot (doc/mismatch_budget.rst), and
+decision_mismatch decides all four crowded vectors in every one of 40
+samples at each corner. Before the blocks were drawn, classify over 16
+mismatch samples with ripple decided 128 of 128 vectors right
+(doc/classify_mismatch.rst); that record and the crossing runs
+(doc/crossings.rst) were not run again on the drawn blocks. The
+behavioural model (model/durvek_model.sv) takes its parameters from block
+simulations that the model bench makes at each corner from the extracted
+blocks, and agrees with the transistors on every row output of the eight
+4% vectors. The logic bench (tb/durvek_tb.sv) runs the sequencer's RTL
+around the model, and the flow rows come from the kit's stock OpenROAD
+flow on sky130hd (flow/run_flow.sh). doc/datasheet.md gathers the
+figures and curves, and doc/model_records.rst holds the decision against
+the distance gap and the yield under the mismatch budget, both run on the
+model.
+
+### Drawn blocks
+
+| Block | Script | Area (LVS) | Picture |
+|---|---|---|---|
+| core, four row amplifiers and their bias | layout/core.py | 22,639 um2 | doc/core_layout.png |
+| winner-take-all with its four input mirrors | layout/wta.py | 19,010 um2 | doc/wta_layout.png |
+| distance cell, one of the 16 | layout/dcell.py | 2,701 um2 (90.6 by 29.8 um) | doc/dcell_layout.png |
+
+The cell stacks pair b under pair a, so that its out strip on metal4
+crosses the cell's height only and the four cells of a row abut
+vertically on one short bus. The array of 16 is not drawn.
+
+### Planted faults
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| comparator_mirror_swapped | durvek.toml | comparator diode and copy widths swapped, trip near 3.2 uA | wta_tie |
+| dcell_tail_b_gate_on_vbpc | durvek.toml | drawn cell's tail b on the cascode bias (layout/dcell.py) | model_row_error |
+| sequencer_start_level | durvek.toml | evaluation started on the strobe level | logic_bench |
+| core_unit_on_wrong_row | core.toml | a sink unit of row 1 drawn on the row 0 bus | LVS |
+| row_amp_cap_shorted | core.toml | node A capacitor with both plates on node A, in the schematic | LVS |
+| wta_m8_finger_on_wrong_cell | wta.toml | a finger of one cell's M8 drawn onto another cell's node | LVS |
+| dcell_large_unit_on_wrong_pair | dcell.toml | pair b's last large finger on pair a's source | LVS |
+| dcell_small_b_gate_on_x | dcell.toml | pair b's small device with its gate on x | LVS |
+
+tests/faults/wta_input_cap_shorted.patch (one input MIM's top plate on
+vss) is a listed miss and no [[fault]]: on the extraction it lowers the
+winner-take-all's margin at 4 uA by 3 to 5 deg and slows release at
+ss_cold by 11 ns, but no row that holds without it fails.
+
+### Testbench times in the CI run
+
+Summed run time of each testbench over its corners and samples, from the
+file times of its run folders, in the run named above. The whole of
+.ci/run took @CI_MIN@ minutes on 8 cores.
+
+@TIMES@
 
 ## Building and running
 
