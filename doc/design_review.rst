@@ -328,7 +328,7 @@ no topology, so no further architecture review was held for them.
      - mismatch_wta sweeps 81 points where it swept 801, the 1.5% run
        shares its deck with classify, and the README lists each
        testbench's time in the CI run.
-     - .ci/run on 8 cores: @CI_MIN@ minutes (README).
+     - .ci/run on 8 cores: 22.3 minutes (README).
    * - 24
      - Items 3, 4 and 10 of this table still gave figures of earlier
        designs.

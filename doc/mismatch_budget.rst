@@ -16,7 +16,7 @@ Every figure comes from 40 fixed-seed mismatch samples of the PDK's local
 variation at each corner, in the whole ``signoff run
 signoff/durvek.toml`` that the README names. The core, the cells and the
 winner-take-all are simulated from their extracted layouts, and the
-comparators from their schematic. The testbenches use .op or a DC sweep,
+comparators from their schematic. The offset testbenches use .op or a DC sweep,
 so a sample takes one to eight seconds. A sigma from 40 samples has a
 standard error of about 11%.
 

@@ -95,7 +95,7 @@ def row_transfer(path, folders):
         axes.plot(columns["input_ua"], columns["output_ua"], color=COLOURS[corner], marker=".", label=corner)
     axes.set_xlabel("row input current (uA)")
     axes.set_ylabel("row output current (uA)")
-    axes.set_title("Row transfer, extracted core (model bench sweep)")
+    axes.set_title("Row transfer, extracted core and cells (model bench sweep)")
     axes.grid(True, alpha=0.3)
     axes.legend()
     save(figure, path, "row sweeps " + ", ".join(str(sweep) for sweep in sweeps.values()))
@@ -117,8 +117,8 @@ def classify_waveform(path, run):
     axes.set_yticks([1.3 * (len(TRACES) - 1 - number) + 0.5 for number in range(len(TRACES))])
     axes.set_yticklabels(TRACES)
     axes.set_xlabel("time (ns)")
-    axes.set_title("Classify at tt, quiet supplies, eight 4% vectors\n(extracted core, "
-                   "other blocks schematic)", fontsize=10)
+    axes.set_title("Classify at tt, quiet supplies, eight 4% vectors\n(extracted core, cells and "
+                   "winner-take-all; dividers and comparators schematic)", fontsize=10)
     axes.set_xlim(0, waves["clk"][0][-1] * 1e9)
     save(figure, path, f"classify run {waves_path}")
 

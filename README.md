@@ -37,19 +37,18 @@ the index.
 ## Results
 
 Figures from the whole `signoff run` of each configuration in .ci/run on a
-clean clone of commit @COMMIT@, worst over the corners tt (1.8 V, 27 C),
+clean clone of commit f100d28, worst over the corners tt (1.8 V, 27 C),
 ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C). The core (row
 amplifiers and bias), the winner-take-all and the distance cell are
 simulated from their layouts as Magic extracts them. The dividers and
-comparators are simulated from their schematics with estimated wire
-loads. Mismatch rows use 40 fixed-seed samples at each of the three
-corners. The model rows compare the real-number model with those
-transistors at each corner. The logic and flow rows run once, since RTL
-has no process corner and the flow times its own slow and fast Liberty
-corners. signoff's own table labels every row of signoff/durvek.toml as
-met on the schematic, because the dividers and comparators are; the
-netlist of each run (cells.spice in its folder) holds the three drawn
-blocks as extracted, so the source column here follows the netlist.
+comparators are simulated from their schematics with estimated wire loads.
+Mismatch rows use 40 fixed-seed samples at each of the three corners. The
+model rows compare the real-number model with those transistors at each
+corner. The logic and flow rows run once, since RTL has no process corner
+and the flow times its own slow and fast Liberty corners. signoff's own
+table labels every row of signoff/durvek.toml as met on the schematic,
+while the netlist of each run (cells.spice in its folder) holds the three
+drawn blocks as extracted, so the source column here follows the netlist.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -99,7 +98,7 @@ decision at ff_hot failed in one or two of 40 samples. The locked rows
 that these three tighten (row_settling at 50 ns, wta_loop_stability at
 45 deg, and wta_release's earlier 100 ns) are met.
 
-The rows from row_settling_window down are the project's own, from the
+The rows from the cell offset down are the project's own, from the
 design review (doc/design_review.rst). The offset rows hold budgets of
 0.95, 0.4 and 0.75% of IB for the cells, row amplifier and
 winner-take-all, which add up to 1.28% in quadrature, under the 1.33% at
@@ -154,9 +153,31 @@ ss_cold by 11 ns, but no row that holds without it fails.
 
 Summed run time of each testbench over its corners and samples, from the
 file times of its run folders, in the run named above. The whole of
-.ci/run took @CI_MIN@ minutes on 8 cores.
+.ci/run took 22.3 minutes on 8 cores.
 
-@TIMES@
+| Testbench | Runs | Minutes, summed |
+|---|---|---|
+| decision_mismatch | 3 corners x 40 samples | 63.4 |
+| classify | 3 corners, ripple on and off | 27.7 |
+| classify_1p5 | 3 corners, ripple on | 13.6 |
+| mismatch_cells | 3 corners x 3 distances x 40 samples | 8.1 |
+| mismatch_wta | 3 corners x 40 samples | 7.1 |
+| row_step | 3 corners | 3.3 |
+| model | 3 corners | 2.2 |
+| divider_step | 3 corners | 1.2 |
+| wta_step | 3 corners | 1.2 |
+| wta_deadband | 3 corners | 1.1 |
+| idd | tt | 1.0 |
+| mismatch_comparator | 3 corners x 40 samples | 1.0 |
+| flow | once | 0.9 |
+| row_mismatch | tt x 40 samples | 0.4 |
+| row_dc, row_loop, row_supply, wta_loop, logic | 3 corners (logic once) | 0.5 |
+
+The sum is 133 minutes of simulation in signoff/durvek.toml, which signoff
+spreads over the 8 cores (its spec check took 19.6 minutes). Its planted
+faults took 1.4 minutes, and core.toml, wta.toml and dcell.toml 1.3
+minutes together, so .ci/run stays under the specification's 30-minute
+aim.
 
 ## Building and running
 
