@@ -135,14 +135,18 @@ class Core:
             # via2 landing, 0.085 um of metal2 on two adjacent sides
             self.stripes.append((self.box("m2", x - 185, pad - 185, x + 185, pad + 185), net))
 
+    # cap_mim_m3_1 plates, metal3 below reaching up to a via2 row, metal4 on top
+    def mim_plates(self, x0, top, width, length):
+        self.box("capm", x0, top - length, x0 + width, top)
+        self.box("m3", x0 - 140, top - length - 140, x0 + width + 140, top + 900)
+        self.box("m4", x0, top - length, x0 + width, top)
+        for x in range(x0 + 340, x0 + width - 339, 800):
+            for y in range(top - length + 340, top - 339, 800):
+                self.square("via3", x, y, 200)
+
     # one cap_mim_m3_1 with its bottom plate on vss
     def mim(self, x0, top, size, plate_net, bottom_net):
-        self.box("capm", x0, top - size, x0 + size, top)
-        self.box("m3", x0 - 140, top - size - 140, x0 + size + 140, top + 900)
-        self.box("m4", x0, top - size, x0 + size, top)
-        for x in range(x0 + 340, x0 + size - 339, 800):
-            for y in range(top - size + 340, top - 339, 800):
-                self.square("via3", x, y, 200)
+        self.mim_plates(x0, top, size, size)
         bottom_via = (x0 + 1000, top + 600)
         while not self.is_free(*bottom_via, bottom_net):
             bottom_via = (bottom_via[0] + 100, top + 600)

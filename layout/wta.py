@@ -189,12 +189,7 @@ class Wta(Core):
             if self.is_free(*bottom_via, bottom_net) and self.is_free(*plate_via, plate_net):
                 break
             x0 += 100
-        self.box("capm", x0, top - length, x0 + width, top)
-        self.box("m3", x0 - 140, top - length - 140, x0 + width + 140, top + 900)
-        self.box("m4", x0, top - length, x0 + width, top)
-        for x in range(x0 + 340, x0 + width - 339, 800):
-            for y in range(top - length + 340, top - 339, 800):
-                self.square("via3", x, y, 200)
+        self.mim_plates(x0, top, width, length)
         self.square("via2", *bottom_via, 200)
         self.box("m4", x0 + width - 500, top - 1500, island + 700, top - 200)
         self.box("m3", island, top - 1500, island + 700, top + 900)
