@@ -70,7 +70,8 @@ Architecture review
      - A cell gives 2.7 to 3.3 uA at full difference, not 4 uA.
      - minor
      - Accepted. Vectors use the extracted law.
-     - dcell law tables (2.9 to 3.5 uA at full difference).
+     - dcell law tables (2.7 to 3.4 uA at full difference, swept again
+       on the resized cell).
 
 Second review
 -------------
@@ -183,9 +184,11 @@ fixed-seed mismatch samples on eight further 4% dominance vectors.
      - M1 and its bias replica at w/l 80 (w=40 l=0.5) in weak inversion
        hold the bus at 0.341 V at ff_hot. The node A capacitor grew to
        0.39 pF to keep the row loop's phase margin.
-     - Law tables at all eight corners (make dcell-law): 0.805 and
-       0.925 uA at the two ends at ff_hot, and the vector gaps recomputed
-       by tests/test_vectors.py. make crossings (doc/crossings.rst).
+     - Law tables at all eight corners (make dcell-law, swept again on
+       the resized cell): 0.838 and 0.894 uA at the two ends at ff_hot,
+       and the vector gaps recomputed by tests/test_vectors.py. make
+       crossings (doc/crossings.rst, a record of the design before the
+       cell was resized).
 
 Review of the winner-take-all change
 ------------------------------------

@@ -354,3 +354,18 @@ Drawn cell slip followed by the model
    is now a layout fault of signoff/dcell.toml, caught by LVS, and the
    model's circuit fault puts pair b's tail on vbpc, which gives 15% of
    IB of model error at tt.
+
+Drawing rule slips in the new layouts
+   The first drawings met several DRC and connection errors: a 0.24 um
+   metal3 notch beside a jog in the cell (m3.2), metal3 landings under
+   via3 of 0.16 um2 (m3.6), MIMs 1.2 um apart in the winner-take-all
+   (capm.2b), off-grid join columns, and two rows of the winner-take-all
+   dropping onto one track column. The jog is drawn 0.4 um wide, the
+   landings 0.4 by 0.64 um, the MIMs 2 um apart, the columns on a 100 nm
+   grid, and each net used on both sides of the channel has a track on
+   each side joined in one free column.
+
+Dead band search bracket in the wrong unit
+   The first bisection of wta_deadband started at 0.4 uA, 2% of IB, where
+   0.4% was meant, so every gap tried decided and the run stopped on its
+   own check. The bracket is now 0.04 to 1.2 uA, 0.2 to 6% of IB.

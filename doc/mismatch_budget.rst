@@ -73,6 +73,10 @@ Budget
      - 4.3
      - at least 3
 
+The dividers have no testbench of their own in this budget. Their
+resistor mismatch moves x and t, and it is included only in the
+whole-path decision_mismatch samples below.
+
 The row limits add up to 1.28% of IB in quadrature, so the sum stays
 under 1.33%, a third of the 4% gap, at every corner while the rows hold.
 The comparator figure is its own trip spread and is not referred to the
@@ -180,8 +184,9 @@ Testbenches
 Attempts on the drawn blocks
 ----------------------------
 
-Each attempt ran on the extraction. Offsets are 40-sample sigmas in % of
-IB; a change of the extracted netlist redraws the samples. Headroom is
+Each attempt ran on the extraction, through ``signoff sim
+signoff/durvek.toml`` on the testbench named, one corner at a time, in
+run folders that were not kept. Offsets are 40-sample sigmas in % of IB; a change of the extracted netlist redraws the samples. Headroom is
 M8's VSD less its vdsat at ss_cold in the ripple trough with 16.6 uA on
 the winner. Release and row settling are the wta_step and row_step
 figures at their worst corner.
