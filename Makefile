@@ -13,16 +13,26 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-stimuli: benches/classify_stimuli.spice benches/classify_1p5_stimuli.spice benches/idd_stimuli.spice benches/decision_mismatch_stimuli.spice
+STIMULI := benches/classify_stimuli.spice benches/classify_1p5_stimuli.spice benches/classify_fast_stimuli.spice \
+	benches/idd_stimuli.spice benches/decision_mismatch_stimuli.spice benches/wake_stimuli.spice
 
-benches/classify_stimuli.spice: $(VECTORS) scripts/make_stimuli.py
+stimuli: $(STIMULI)
+
+# the first strobe waits for ready, so the stimuli follow the sequencer's wake count
+benches/classify_stimuli.spice: $(VECTORS) scripts/make_stimuli.py rtl/sequencer.sv
 	$(PYTHON) scripts/make_stimuli.py $(VECTORS) $@
 
-benches/classify_1p5_stimuli.spice: tests/cases/vectors_1p5pct.csv scripts/make_stimuli.py
+benches/classify_1p5_stimuli.spice: tests/cases/vectors_1p5pct.csv scripts/make_stimuli.py rtl/sequencer.sv
 	$(PYTHON) scripts/make_stimuli.py $< $@
 
-benches/idd_stimuli.spice: $(VECTORS) scripts/make_stimuli.py
+benches/classify_fast_stimuli.spice: $(VECTORS) scripts/make_stimuli.py rtl/sequencer.sv
+	$(PYTHON) scripts/make_stimuli.py --fast $(VECTORS) $@
+
+benches/idd_stimuli.spice: $(VECTORS) scripts/make_stimuli.py rtl/sequencer.sv
 	$(PYTHON) scripts/make_stimuli.py --first 1 --quiet $(VECTORS) $@
+
+benches/wake_stimuli.spice: $(VECTORS) scripts/wake_stimuli.py scripts/make_stimuli.py rtl/sequencer.sv
+	$(PYTHON) scripts/wake_stimuli.py $(VECTORS) $@
 
 benches/decision_mismatch_stimuli.spice: $(VECTORS) scripts/decision_stimuli.py
 	$(PYTHON) scripts/decision_stimuli.py $(VECTORS) $@

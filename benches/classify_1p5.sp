@@ -7,8 +7,7 @@ durvek classify, eight 1.5% vectors through the sequencer
 .control
 set num_threads=1
 save v(strobe) v(valid) v(index0) v(index1) v(no_winner) v(win0) v(win1) v(win2) v(win3) v(clk)
-* stop time is stop_ns of the stimuli: eight vectors from 412 ns, 300 ns apart
-tran 0.1n 2812n
+tran 0.1n $&stop_time
 wrdata classify_waves v(strobe) v(valid) v(index0) v(index1) v(no_winner) v(win0) v(win1) v(win2) v(win3) v(clk)
 .endc
 .end

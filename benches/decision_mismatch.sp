@@ -1,4 +1,4 @@
-durvek decision on the four crowded 4% vectors, ripple on, one evaluation each
+durvek decision on the four crowded 4% vectors, ripple on, one normal and one fast evaluation each
 
 .include $ROOT/spice/durvek_analog.spice
 .include $ROOT/benches/decision_mismatch_stimuli.spice
@@ -24,16 +24,23 @@ xflop3 vss win3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save v(vdd) v(vss) v(win0) v(win1) v(win2) v(win3)
-tran 0.1n 830n 0 0.5n
+tran 0.1n 1520n 0 0.5n
 
 let middle_trace = 0.5*(v(vdd) + v(vss))
 let correct = 0
+let correct_fast = 0
+let decision_ns = 0
+let decision_fast_ns = 0
 let evaluation = 0
 while evaluation < evaluations
   set sample_name = sample$&evaluation
   set winner_name = winner$&evaluation
+  set fast_name = fast$&evaluation
+  set release_name = release$&evaluation
   let sample = $sample_name
+  let release = $release_name
   let expected = $winner_name
+  let short = $fast_name
   let middle = -100
   meas tran middle find middle_trace at=$&sample
   if middle < -99
@@ -59,13 +66,34 @@ while evaluation < evaluations
     end
     let output = output + 1
   end
-  if high = 1 and right = 1
-    let correct = correct + 1
+  * time from release to the expected winner's comparator crossing mid-supply
+  set winner_output = win$&expected
+  let decided = -1
+  meas tran decided when v($winner_output)=$&middle rise=1 from=$&release
+  let delay = 1e9 * (decided - release)
+  if decided < 0
+    let delay = 1000
   end
-  echo "evaluation $&evaluation: winner $&expected, comparators high $&high, winner high $&right"
+  if short = 1 and delay > decision_fast_ns
+    let decision_fast_ns = delay
+  end
+  if short = 0 and delay > decision_ns
+    let decision_ns = delay
+  end
+  if high = 1 and right = 1
+    if short = 1
+      let correct_fast = correct_fast + 1
+    else
+      let correct = correct + 1
+    end
+  end
+  echo "evaluation $&evaluation: fast $&short, winner $&expected, comparators high $&high, winner high $&right, decided after $&delay ns"
   let evaluation = evaluation + 1
 end
 echo "correct = $&correct"
+echo "correct_fast = $&correct_fast"
+echo "decision_ns = $&decision_ns"
+echo "decision_fast_ns = $&decision_fast_ns"
 quit 0
 .endc
 .end

@@ -7,11 +7,12 @@ durvek idd, supply current over one evaluation
 .control
 set num_threads=1
 save i(vsupply) v(strobe) v(valid)
-* one vector, strobed at 412 ns
-tran 0.1n 712n
+* one vector, strobed once the sequencer is ready
+tran 0.1n $&stop_time
+let window_end = first_strobe_time + 200n
 meas tran strobe_at when v(strobe)=0.9 rise=1
 meas tran valid_at when v(valid)=0.9 rise=1
-meas tran supply_a avg i(vsupply) from=412n to=612n
+meas tran supply_a avg i(vsupply) from=$&first_strobe_time to=$&window_end
 if ( length(valid_at) = 0 )
   echo "idd: valid never rose"
   quit 1

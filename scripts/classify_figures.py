@@ -14,10 +14,12 @@ from waves import WaveError, first_crossing, read_wrdata, value_at, winner  # no
 NAMES = ["strobe", "valid", "index0", "index1", "no_winner",
          "win0", "win1", "win2", "win3", "clk"]
 CAPTURE_CYCLES = 7
+# the fast sequence samples on the falling edge 3.5 cycles after its one-cycle reset
+FAST_CAPTURE_CYCLES = 4.5
 SETTLE_AFTER_VALID_NS = 2.0
 
 
-def decisions(waves, count):
+def decisions(waves, count, capture_cycles=CAPTURE_CYCLES):
     """One record a strobe: its time, valid's time, index, no_winner, comparators."""
     clock_high = max(waves["clk"][1])
     threshold = clock_high / 2
@@ -42,7 +44,7 @@ def decisions(waves, count):
         no_winner = value_at(waves["no_winner"], sample) > threshold
 
         sampling_edge = first_crossing(waves["clk"], threshold, True, strobe)
-        capture = sampling_edge + CAPTURE_CYCLES * CLOCK_PERIOD_NS * 1e-9
+        capture = sampling_edge + capture_cycles * CLOCK_PERIOD_NS * 1e-9
         levels = [value_at(waves[f"win{k}"], capture) > threshold for k in range(4)]
         try:
             comparators = winner(levels)
@@ -71,6 +73,7 @@ def main(argv=None):
     parser.add_argument("--waves", type=Path)
     parser.add_argument("--first", type=int, help="the bench ran only this many vectors")
     parser.add_argument("--latency-only", action="store_true")
+    parser.add_argument("--fast", action="store_true", help="the fast sequence's sampling instant")
     args = parser.parse_args(argv)
 
     waves_path = args.waves
@@ -87,7 +90,8 @@ def main(argv=None):
     expected = [vector["winner"] for vector in vectors]
     try:
         waves = read_wrdata(waves_path, NAMES)
-        records = decisions(waves, len(expected))
+        capture = FAST_CAPTURE_CYCLES if args.fast else CAPTURE_CYCLES
+        records = decisions(waves, len(expected), capture)
         correct, latency = figures(records, expected)
     except WaveError as error:
         print(f"classify_figures: {error}", file=sys.stderr)

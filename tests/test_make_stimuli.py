@@ -1,7 +1,7 @@
 import pytest
 
-from make_stimuli import (CLOCK_PERIOD_NS, FIRST_STROBE_NS, RIPPLE_PERIOD_NS, ripple_points,
-                          square, strobe_times)
+from make_stimuli import (CLOCK_PERIOD_NS, FAST_VECTOR_PERIOD_NS, RIPPLE_PERIOD_NS, first_strobe,
+                          ripple_points, square, stimuli, strobe_times, wake_cycles)
 
 
 def test_square_levels_and_edges():
@@ -33,4 +33,30 @@ def test_captures_see_eight_ripple_phases():
 
 
 def test_first_strobe_follows_a_clock_edge():
-    assert (FIRST_STROBE_NS - 10.0) % CLOCK_PERIOD_NS == pytest.approx(2.0)
+    assert (first_strobe(45) - 10.0) % CLOCK_PERIOD_NS == pytest.approx(2.0)
+    assert (first_strobe() - 10.0) % CLOCK_PERIOD_NS == pytest.approx(2.0)
+
+
+def test_first_strobe_waits_for_ready():
+    # reset released at 41 ns; sleep falls at most four edges later, ready wake cycles after that
+    ready = 10.5 + 7 * CLOCK_PERIOD_NS + wake_cycles() * CLOCK_PERIOD_NS
+    assert first_strobe() > ready + 2 * CLOCK_PERIOD_NS
+
+
+def test_fast_captures_see_distinct_ripple_phases():
+    count = 8
+    phases = set()
+    for k, strobe in enumerate(strobe_times(count, FAST_VECTOR_PERIOD_NS)):
+        assert (strobe - 10.0) % CLOCK_PERIOD_NS == pytest.approx(2.0)
+        sampling_edge = (int((strobe - 10.0) // CLOCK_PERIOD_NS) + 1) * CLOCK_PERIOD_NS + 10.0
+        capture = sampling_edge + 4 * CLOCK_PERIOD_NS
+        phases.add(round((capture + k * RIPPLE_PERIOD_NS / count) % RIPPLE_PERIOD_NS, 3))
+    assert len(phases) == count
+
+
+def test_mode_pins():
+    vector = {"name": "a", "x": [0.6] * 4, "t": [[0.6] * 4] * 4, "winner": 0}
+    assert "vsrc_fast src_fast 0 dc {vdd}" in stimuli([vector], ripple=False, fast=True)
+    text = stimuli([vector], ripple=False)
+    assert "vsrc_fast src_fast 0 dc 0" in text
+    assert "vsrc_en src_en 0 dc {vdd}" in text

@@ -1,0 +1,13 @@
+durvek classify in the fast sequence, eight 4% vectors, pins stable 30 ns before each strobe
+
+.include $ROOT/spice/durvek_analog.spice
+.include $ROOT/benches/classify_fast_stimuli.spice
+.include $ROOT/benches/durvek_fixture.spice
+
+.control
+set num_threads=1
+save v(strobe) v(valid) v(index0) v(index1) v(no_winner) v(win0) v(win1) v(win2) v(win3) v(clk)
+tran 0.1n $&stop_time
+wrdata classify_waves v(strobe) v(valid) v(index0) v(index1) v(no_winner) v(win0) v(win1) v(win2) v(win3) v(clk)
+.endc
+.end
