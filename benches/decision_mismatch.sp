@@ -13,7 +13,7 @@ riref iref 0 10meg
 
 xdut vdd vss iref x0 x1 x2 x3
 + t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33
-+ wta_reset win0 win1 win2 win3 durvek_analog
++ wta_reset vss vss win0 win1 win2 win3 durvek_analog
 
 * capture flops as the comparator load
 xflop0 vss win0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1

@@ -8,7 +8,7 @@ iiref vdd iref 20u
 riref vdd iref 10meg
 
 * row amplifiers hold the row buses and the bias feeds the cell tails, so the cells sit at the corner's own bus level
-xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc vdd vss core
+xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc vss vdd vss vdd vdd vss core
 
 * row bus route from the cell array to the core; the cells carry their own bus
 cwire_row0 row0 vss 20f
@@ -20,11 +20,11 @@ cwire_row3 row3 vss 20f
 vreset resetsource vss 0
 rreset resetsource reset 1k
 creset reset vss 1p
-xwta out0 out1 out2 out3 reset vc vc o0 o1 o2 o3 vbn vdd vss wta
-xcmp0 o0 decision0 vbn vdd vss comparator
-xcmp1 o1 decision1 vbn vdd vss comparator
-xcmp2 o2 decision2 vbn vdd vss comparator
-xcmp3 o3 decision3 vbn vdd vss comparator
+xwta out0 out1 out2 out3 reset vc vc o0 o1 o2 o3 vbn vss vdd vss wta
+xcmp0 o0 decision0 vbn vss vdd vss comparator
+xcmp1 o1 decision1 vbn vss vdd vss comparator
+xcmp2 o2 decision2 vbn vss vdd vss comparator
+xcmp3 o3 decision3 vbn vss vdd vss comparator
 
 * stepping pins, x first, then t
 vx_source x_source vss pwl(0 0.6 100n 0.6 101n 1.2 600n 1.2 601n 0.6 1100n 0.6 1101n 0.6)
@@ -46,11 +46,11 @@ rt3_pin t3_source t3_pin 1k
 ct3_pin t3_pin vss 1p
 
 * dividers
-xdivider_x x_pin x vss divider fanout=4
-xdivider_t t_pin t vss divider fanout=1
-xdivider_t1 t1_pin t1 vss divider fanout=1
-xdivider_t2 t2_pin t2 vss divider fanout=1
-xdivider_t3 t3_pin t3 vss divider fanout=1
+xdivider_x x_pin x vdd vss divider fanout=4
+xdivider_t t_pin t vdd vss divider fanout=1
+xdivider_t1 t1_pin t1 vdd vss divider fanout=1
+xdivider_t2 t2_pin t2 vdd vss divider fanout=1
+xdivider_t3 t3_pin t3 vdd vss divider fanout=1
 
 * one column of cells on x, one a row as in the array, the stepping t on row 0
 xcell0 x t row0 vbp vbpc vdd vss dcell

@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 iiref vdd iref 20u
 riref vdd iref 10meg
 
-xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc vdd 0 core
+xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core
 
 * cell inputs, x = t or {distance} of the full-scale difference
 vx xs 0 {0.36 - 0.12 * distance}
@@ -34,11 +34,11 @@ vout1 out1 win1 0
 vreset resetsource 0 0
 rreset resetsource reset 1k
 creset reset 0 1p
-xwta win0 win1 out2 out3 reset vc vc o0 o1 o2 o3 vbn vdd 0 wta
-xcmp0 o0 decision0 vbn vdd 0 comparator
-xcmp1 o1 decision1 vbn vdd 0 comparator
-xcmp2 o2 decision2 vbn vdd 0 comparator
-xcmp3 o3 decision3 vbn vdd 0 comparator
+xwta win0 win1 out2 out3 reset vc vc o0 o1 o2 o3 vbn 0 vdd 0 wta
+xcmp0 o0 decision0 vbn 0 vdd 0 comparator
+xcmp1 o1 decision1 vbn 0 vdd 0 comparator
+xcmp2 o2 decision2 vbn 0 vdd 0 comparator
+xcmp3 o3 decision3 vbn 0 vdd 0 comparator
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ xref3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 p
 * tail share drawn from the input
 iin in vss 0
 rin in vss 10meg
-xcomp in out vbn vdd vss comparator
+xcomp in out vbn vss vdd vss comparator
 xload out vss vss vdd vdd load sky130_fd_sc_hd__buf_1
 
 .control

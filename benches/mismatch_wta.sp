@@ -27,13 +27,13 @@ vreset resetsource vss 0
 rreset resetsource reset 1k
 creset reset vss 1p
 
-xwta in0 in1 in2 in3 reset vc vc o0 o1 o2 o3 vbn vdd vss wta
+xwta in0 in1 in2 in3 reset vc vc o0 o1 o2 o3 vbn vss vdd vss wta
 vo0 o0 c0 0
 vo1 o1 c1 0
-xcomp0 c0 out0 vbn vdd vss comparator
-xcomp1 c1 out1 vbn vdd vss comparator
-xcomp2 o2 out2 vbn vdd vss comparator
-xcomp3 o3 out3 vbn vdd vss comparator
+xcomp0 c0 out0 vbn vss vdd vss comparator
+xcomp1 c1 out1 vbn vss vdd vss comparator
+xcomp2 o2 out2 vbn vss vdd vss comparator
+xcomp3 o3 out3 vbn vss vdd vss comparator
 
 .control
 set num_threads=1

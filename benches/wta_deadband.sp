@@ -31,11 +31,11 @@ rrow1 in1 vss 10meg
 rrow2 in2 vss 10meg
 rrow3 in3 vss 10meg
 
-xwta in0 in1 in2 in3 reset vc vc o0 o1 o2 o3 vbn vdd vss wta
-xcomp0 o0 out0 vbn vdd vss comparator
-xcomp1 o1 out1 vbn vdd vss comparator
-xcomp2 o2 out2 vbn vdd vss comparator
-xcomp3 o3 out3 vbn vdd vss comparator
+xwta in0 in1 in2 in3 reset vc vc o0 o1 o2 o3 vbn vss vdd vss wta
+xcomp0 o0 out0 vbn vss vdd vss comparator
+xcomp1 o1 out1 vbn vss vdd vss comparator
+xcomp2 o2 out2 vbn vss vdd vss comparator
+xcomp3 o3 out3 vbn vss vdd vss comparator
 xflop0 vss out0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
 xflop1 vss out1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
 xflop2 vss out2 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1

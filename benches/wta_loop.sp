@@ -21,11 +21,11 @@ rin1 in1 vss 10meg
 rin2 in2 vss 10meg
 rin3 in3 vss 10meg
 
-xwta in0 in1 in2 in3 vss vc vcg o0 o1 o2 o3 vbn vdd vss wta
-xcomp0 o0 out0 vbn vdd vss comparator
-xcomp1 o1 out1 vbn vdd vss comparator
-xcomp2 o2 out2 vbn vdd vss comparator
-xcomp3 o3 out3 vbn vdd vss comparator
+xwta in0 in1 in2 in3 vss vc vcg o0 o1 o2 o3 vbn vss vdd vss wta
+xcomp0 o0 out0 vbn vss vdd vss comparator
+xcomp1 o1 out1 vbn vss vdd vss comparator
+xcomp2 o2 out2 vbn vss vdd vss comparator
+xcomp3 o3 out3 vbn vss vdd vss comparator
 
 * tian probe, voltage then current injection
 vprobe vcg vc dc 0 ac 1

@@ -24,13 +24,14 @@ SWITCH_N_W, SWITCH_N_L = 1, 0.15
 SWITCH_P_W, SWITCH_P_L = 1, 0.35
 INVERTER_N_W, INVERTER_N_L = 0.42, 0.15
 INVERTER_P_W, INVERTER_P_L = 0.84, 0.15
+PULL_W, PULL_L = 1, 0.15
 
 # drawing limits in um
 FINGER_MAX = 20
 SEGMENT_MAX = 40
 
 PORTS = ["in0", "in1", "in2", "in3", "reset", "vc", "vcg", "o0", "o1", "o2", "o3",
-         "vbn", "vdd", "vss"]
+         "vbn", "sleep", "vdd", "vss"]
 
 HEAD = 2160
 RESISTOR_SPACE = 600
@@ -220,7 +221,7 @@ def build(path):
     order += ["vdd", "resetb.p", "reset.p", "shared.p"] + [f"n{cell}.p" for cell in cells]
     order += [f"n{cell}" for cell in cells] + ["shared", "reset", "resetb"]
     order += [f"o{cell}" for cell in cells] + ["vcg", "vc"]
-    order += [f"s1_{cell}" for cell in cells] + ["vbn", "vss"]
+    order += [f"s1_{cell}" for cell in cells] + ["sleep", "vbn", "vss"]
     spaced = [f"in{cell}" for cell in cells] + [f"n{cell}" for cell in cells] + ["vc"]
     spaced += [f"n{cell}.p" for cell in cells] + ["shared.p"]
     channel_bottom = wta.plan_tracks(order, ("vdd", "vss"), spaced)
@@ -266,7 +267,9 @@ def build(path):
         x, lvt = wta.section(n_start, devices)
         x, standard = wta.section(x + SECTION_GAP - 1000, [
             wta.fet(nm(TAIL_W), nm(TAIL_L), "vc", "vbn", "vss"),
-            wta.fet(nm(INVERTER_N_W), nm(INVERTER_N_L), "resetb", "reset", "vss")])
+            wta.fet(nm(INVERTER_N_W), nm(INVERTER_N_L), "resetb", "reset", "vss"),
+            wta.fet(nm(PULL_W), nm(PULL_L), "shared", "sleep", "vss"),
+            wta.fet(nm(PULL_W), nm(PULL_L), "vc", "sleep", "vss")])
         wta.tap_strip(n_start, x, "vss", "psdm")
         wta.tap_strip(n_start, x, "vss", "psdm", flip - lvt.bottom + 1300)
         resistors = {f"r1_{cell}": (R1_W, R1_L, f"s1_{cell}", "vss") for cell in cells}

@@ -304,10 +304,10 @@ def wta_load(rows="out", inputs="win"):
     for row in range(ROWS):
         lines.append(f"vrow{row} {rows}{row} {inputs}{row} 0")
     lines.append(f"xwta {' '.join(f'{inputs}{row}' for row in range(ROWS))} reset vc vc "
-                 f"o0 o1 o2 o3 vbn vdd 0 wta")
+                 f"o0 o1 o2 o3 vbn 0 vdd 0 wta")
     for row in range(ROWS):
         lines.append(f"vo{row} o{row} cin{row} 0")
-        lines.append(f"xcmp{row} cin{row} decision{row} vbn vdd 0 comparator")
+        lines.append(f"xcmp{row} cin{row} decision{row} vbn 0 vdd 0 comparator")
     return lines
 
 
@@ -324,7 +324,7 @@ def law_deck(corner):
     levels = law_levels()
     body = [
         "* the core holds the row buses and biases the cell",
-        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc vdd 0 core",
+        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core",
     ] + grounded_reset() + wta_load() + [
         "* cell under test on row 0",
         f"vx x 0 {levels[0]}",
@@ -343,7 +343,7 @@ def law_deck(corner):
 
 def divider_deck(corner):
     body = [
-        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc vdd 0 core",
+        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core",
     ] + grounded_reset() + wta_load() + [
         "* one pin source through 1 kOhm and 1 pF to an x divider and a t divider",
         "* The ratio is taken from the source, so it counts the 1 kOhm and the model's pins are bench sources.",
@@ -352,8 +352,8 @@ def divider_deck(corner):
         "cxpin xpin 0 1p",
         "rtpin pin tpin 1k",
         "ctpin tpin 0 1p",
-        "xdivx xpin xd 0 divider fanout=4",
-        "xdivt tpin td 0 divider fanout=1",
+        "xdivx xpin xd vdd 0 divider fanout=4",
+        "xdivt tpin td vdd 0 divider fanout=1",
         f"vother other 0 {DIVIDED_T_V}",
         "* the x divider's column of four cells and the t divider's one cell",
         "xcellx0 xd other row0 vbp vbpc vdd 0 dcell",
@@ -370,7 +370,7 @@ def divider_deck(corner):
 
 def row_deck(corner):
     body = [
-        "xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc vdd 0 core",
+        "xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core",
         "",
         "* row 0 with its four cells on at x = t and a bench current on top",
         "* Cells with their tails off would drain the bus through the pair at ff and 105 C, so they stay on",
@@ -397,7 +397,7 @@ def row_deck(corner):
 def row_feeds(currents):
     """Bench currents into the row buses of a core with no cells. The core holds each bus, so the
     sources need no resistor beside them, which would add its own current."""
-    lines = ["xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc vdd 0 core"]
+    lines = ["xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core"]
     for row, current in enumerate(currents):
         lines.append(f"iin{row} vdd in{row} {current:.6g}u")
     return lines
@@ -411,7 +411,7 @@ def wta_deck(corner, intercept_ua, gain):
         "* comparator trip, biased from the core's vbn",
         "vprobe cmpin cmpmeter 0",
         "itrip cmpmeter 0 0",
-        "xcmptrip cmpin tripout vbn vdd 0 comparator",
+        "xcmptrip cmpin tripout vbn 0 vdd 0 comparator",
     ]
     top = feed[0] + WTA_SPAN_UA / gain
     bottom = feed[0] - WTA_SPAN_UA / gain
@@ -449,13 +449,13 @@ def vector_deck(corner, vectors):
     body = []
     for j in range(FEATURES):
         body += [f"vx{j} xs{j} 0 0.9", f"rx{j} xs{j} x{j} 1k", f"cx{j} x{j} 0 1p",
-                 f"xdivx{j} x{j} xd{j} 0 divider fanout=4"]
+                 f"xdivx{j} x{j} xd{j} vdd 0 divider fanout=4"]
     for i in range(ROWS):
         for j in range(FEATURES):
             body += [f"vt{i}{j} ts{i}{j} 0 0.9", f"rt{i}{j} ts{i}{j} t{i}{j} 1k", f"ct{i}{j} t{i}{j} 0 1p",
-                     f"xdivt{i}{j} t{i}{j} td{i}{j} 0 divider fanout=1",
+                     f"xdivt{i}{j} t{i}{j} td{i}{j} vdd 0 divider fanout=1",
                      f"xcell{i}{j} xd{j} td{i}{j} row{i} vbp vbpc vdd 0 dcell"]
-    body += ["xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc vdd 0 core"]
+    body += ["xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core"]
     body += grounded_reset() + wta_load()
     control = []
     for number, vector in enumerate(vectors):

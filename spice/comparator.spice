@@ -1,4 +1,4 @@
-.subckt comparator in out vbn vdd vss
+.subckt comparator in out vbn sleep vdd vss
 
 * current mirror against half the tail
 * diode w/l 10 keeps t2 over 0.2 V of vds at ss and -40 C with 8 uA. Diode and copy are
@@ -14,4 +14,6 @@ xn1 xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps
 xp1 xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn2 out xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xp2 out xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* standby pull, holds the logic low while the sink is off
+xsx x sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends

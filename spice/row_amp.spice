@@ -1,4 +1,4 @@
-.subckt row_amp in sense out vbn vbpk vdd vss
+.subckt row_amp in sense out vbn vbpk sleep vdd vss
 
 * sink ib
 * four copies of the bias unit m6 (5 uA each), long channel for matching area
@@ -23,5 +23,10 @@ xm2 out a in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 * about 0.39 pF, which brings back the crossover that the wide m1 raises and still
 * lets node a slew back within the settling budget
 xca a vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* standby pulls
+* node a low keeps m2 off, and the bus low keeps m1 off
+xsa a sleep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsin in sleep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

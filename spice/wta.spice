@@ -1,4 +1,4 @@
-.subckt wta in0 in1 in2 in3 reset vc vcg o0 o1 o2 o3 vbn vdd vss
+.subckt wta in0 in1 in2 in3 reset vc vcg o0 o1 o2 o3 vbn sleep vdd vss
 
 * input diodes and copies
 * 9 kOhm under each device divides its vt mismatch by about 2.7, and the wide poly
@@ -63,5 +63,12 @@ xsp2 n2 resetb shared vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 xsp3 n3 resetb shared vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn resetb reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xinvp resetb reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* standby pulls
+* the star pulls every n_k low through the reset switches, which are held on in standby.
+* vc is pulled as well, since a low vc under a high n_k would turn t2 on into the comparator
+* standard vt for a leak well under the 8 uA tail at ff and 105 C
+xsshared shared sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvc vc sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends
