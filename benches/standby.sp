@@ -87,8 +87,10 @@ set num_threads=1
 save i(vsupply) i(vsrc_x0) i(vsrc_x1) i(vsrc_x2) i(vsrc_x3) i(vsrc_t00) i(vsrc_t01) i(vsrc_t02) i(vsrc_t03) i(vsrc_t10) i(vsrc_t11) i(vsrc_t12) i(vsrc_t13) i(vsrc_t20) i(vsrc_t21) i(vsrc_t22) i(vsrc_t23) i(vsrc_t30) i(vsrc_t31) i(vsrc_t32) i(vsrc_t33)
 
 * vector, supply current
-tran 0.2n 400n 0 1n
-meas tran supply_a avg i(vsupply) from=300n to=400n
+* the lines and the floating row buses take a few us to decay at tt, so the standby
+* figure is averaged from 5 to 10 us, where it has stopped falling at every corner
+tran 0.5n 10u 0 5n
+meas tran supply_a avg i(vsupply) from=5u to=10u
 meas tran awake_a avg i(vsupply) from=20n to=40n
 if ( length(supply_a) = 0 )
   echo "standby: supply current missing"
@@ -102,10 +104,10 @@ echo "standby_ua = $&standby_ua"
 * every pin at 1.2 V, pin current
 alterparam pins_high=1
 reset
-tran 0.2n 400n 0 1n
+tran 0.5n 10u 0 5n
 let pin_ua = 0
 foreach pin x0 x1 x2 x3 t00 t01 t02 t03 t10 t11 t12 t13 t20 t21 t22 t23 t30 t31 t32 t33
-  meas tran pin_a avg i(vsrc_$pin) from=300n to=400n
+  meas tran pin_a avg i(vsrc_$pin) from=5u to=10u
   if ( length(pin_a) = 0 )
     echo "standby: pin current of $pin missing"
     quit 1

@@ -1,7 +1,9 @@
 durvek wake, bias currents after sleep falls from a decayed bias
 
 .param wake_at=20n
-.param boost_ns=1000
+* boost from the third to the 23rd 20 ns cycle after en
+.param boost_ns=400
+.param boost_at=60n
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -74,7 +76,7 @@ csrc_t33 t33 0 1p
 
 * logic lines as the sequencer drives them, 0.3 ns edges
 vsleep sleep 0 pwl(0 {vdd} {wake_at} {vdd} {wake_at+0.3n} 0)
-vboost boost 0 pwl(0 0 {wake_at} 0 {wake_at+0.3n} {vdd} {wake_at+boost_ns*1n} {vdd} {wake_at+boost_ns*1n+0.3n} 0)
+vboost boost 0 pwl(0 0 {wake_at+boost_at} 0 {wake_at+boost_at+0.3n} {vdd} {wake_at+boost_at+boost_ns*1n} {vdd} {wake_at+boost_at+boost_ns*1n+0.3n} 0)
 vreset wta_reset 0 {vdd}
 
 * the analog part as in durvek_analog, flat so that the probes reach the bias lines
@@ -119,7 +121,7 @@ xcell32 xd2 td32 row3 vbp vbpc vdd vss dcell
 xcell33 xd3 td33 row3 vbp vbpc vdd vss dcell
 
 * row amplifiers and bias
-xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc sleep_bias awake_bias boost_bias boostb_bias vdd vss core
+xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc sleep_bias awake_bias boostb_bias vdd vss core
 
 * winner-take-all and comparators
 xwta out0 out1 out2 out3 reset vc vc o0 o1 o2 o3 vbn sleep_bias vdd vss wta
@@ -135,7 +137,6 @@ xbufsleep sleep vss vss vdd vdd sleep_bias sky130_fd_sc_hd__buf_2
 xinvawake sleep vss vss vdd vdd awake_bias sky130_fd_sc_hd__inv_2
 * the twenty divider switch gates, about 1 pF, get their own driver
 xinvawakediv sleep vss vss vdd vdd awake_div sky130_fd_sc_hd__inv_4
-xbufboost boost vss vss vdd vdd boost_bias sky130_fd_sc_hd__buf_2
 xinvboost boost vss vss vdd vdd boostb_bias sky130_fd_sc_hd__inv_2
 xbufwin0 cmp0 vss vss vdd vdd win0 sky130_fd_sc_hd__buf_1
 xbufwin1 cmp1 vss vss vdd vdd win1 sky130_fd_sc_hd__buf_1

@@ -17,7 +17,7 @@ LAYERS = {
 }
 
 PORTS = ["iref", "in0", "in1", "in2", "in3", "sense0", "sense1", "sense2", "sense3",
-         "out0", "out1", "out2", "out3", "vbn", "vbp", "vbpc", "sleep", "awake", "boost", "boostb",
+         "out0", "out1", "out2", "out3", "vbn", "vbp", "vbpc", "sleep", "awake", "boostb",
          "vdd", "vss"]
 
 CONTACT = 170
@@ -26,6 +26,9 @@ DIFF_ENCLOSURE = 60
 STRIPE = 320
 DEVICE_SPACE = 500
 SECTION_GAP = 3000
+
+# units of the cell tail replica, sinks and cascodes
+TAIL_UNITS = 8
 TAP_BOTTOM, TAP_TOP = -1060, -650
 TRACK_TOP = -2500
 
@@ -226,9 +229,8 @@ def build(path):
     devices = [(5000, 8000, *unit[name], "vss", 100) for name in matched_order()]
     devices += [(10000, 10000, "vss", "vbn", "vss", 100), (5000, 5000, "vss", "vbnc", "vss", 100)]
 
-    # boost sinks, the same unit beside the array
-    devices += [(5000, 8000, "nbt1", "vbnb", "vss", 100)] * 8 + [(5000, 8000, "nbp1", "vbnb", "vss", 100)] * 2
-    devices.append((1000, 8000, "vbnb", "boostb", "vss", 100))
+    # rest of the tail replica's sinks, the same unit beside the array
+    devices += [(5000, 8000, "nt1", "vbn", "vss", 100)] * (TAIL_UNITS - 1)
     end, standard = core.section(0, devices)
     core.box("nsdm", standard.left - 125, standard.bottom - 125, standard.right + 125, standard.top + 125)
 
@@ -239,13 +241,7 @@ def build(path):
         devices += [(20000, 500, f"a{row}", f"sense{row}", "vss", 160)] * 2
         devices.append((20000, 500, f"out{row}", f"a{row}", f"in{row}", 160))
     devices += [(4000, 1000, "vbnc", "vbnc", "nr", 100)] + [(20000, 500, "nr", "nr", "vss", 160)] * 2
-    devices += [(5000, 1000, "vbp", "vbnc", "nt1", 100), (5000, 1000, "vbpc", "vbnc", "np1", 100)]
-
-    # boost cascodes and switches
-    devices += [(5000, 1000, "nbt2", "vbnc", "nbt1", 100)] * 8 + [(5000, 1000, "nbp2", "vbnc", "nbp1", 100)] * 2
-    devices += [(4000, 500, "nbt2", "boost", "vbpb", 160), (4000, 500, "vbpb", "boost", "vbp", 160),
-                (4000, 500, "nbp2", "boost", "vbpcb", 160), (4000, 500, "vbpcb", "boost", "vbpc", 160),
-                (4000, 500, "vbnb", "boost", "vbn", 160)]
+    devices += [(5000, 1000, "vbp", "vbnc", "nt1", 100)] * TAIL_UNITS + [(5000, 1000, "vbpc", "vbnc", "np1", 100)]
 
     # standby pulls
     devices += [(4000, 500, "iref", "sleep", "vss", 160), (1000, 500, "vbnc", "sleep", "vss", 160)]
@@ -263,7 +259,8 @@ def build(path):
     p_start = nmos_end + SECTION_GAP
     devices = [(4000, 2000, f"a{row}", "vbpk", "vdd", 100) for row in range(4)]
     devices += [(5000, 2000, "vbpk", "vbpk", "vdd", 100), (4000, 2000, "vbnc", "vbpk", "vdd", 100),
-                (20000, 4000, "nt2", "vbp", "vdd", 100), (10000, 500, "vbp", "vbpc", "nt2", 160),
+                *[(20000, 4000, "nt2", "vbp", "vdd", 100)] * TAIL_UNITS,
+                *[(10000, 500, "vbp", "vbpc", "nt2", 160)] * TAIL_UNITS,
                 (10000, 500, "vbpc", "vbpc", "np2", 160), (4000, 2000, "np2", "vbpc", "vdd", 100),
                 (8000, 8000, "vdd", "vbpk", "vdd", 100), (10000, 10000, "vdd", "vbp", "vdd", 100),
                 (10000, 10000, "vdd", "vbpc", "vdd", 100)]
@@ -271,13 +268,6 @@ def build(path):
     # standby pulls and the cascode line lift
     devices += [(1000, 500, net, "awake", "vdd", 160) for net in ("vbpk", "vbp", "vbpc")]
     devices.append((1000, 500, "vbnc", "boostb", "vdd", 160))
-
-    # boost replicas, their line switches and off pulls
-    devices += [(20000, 4000, "nbt3", "vbpb", "vdd", 100)] * 8 + [(10000, 500, "vbpb", "vbpc", "nbt3", 160)] * 8
-    devices += [(4000, 500, "vbnb", "boostb", "vbn", 160)]
-    devices += [(4000, 500, "vbpb", "boostb", "vbp", 160), (1000, 4000, "vbpb", "boost", "vdd", 100)]
-    devices += [(10000, 500, "vbpcb", "vbpcb", "nbp3", 160)] * 2 + [(4000, 2000, "nbp3", "vbpcb", "vdd", 100)] * 2
-    devices += [(4000, 500, "vbpcb", "boostb", "vbpc", 160), (1000, 4000, "vbpcb", "boost", "vdd", 100)]
     p_end, pmos = core.section(p_start, devices)
     core.box("psdm", pmos.left - 125, pmos.bottom - 125, pmos.right + 125, pmos.top + 125)
     core.box("lvtn", pmos.left - 250, pmos.bottom - 250, pmos.right + 250, pmos.top + 250)
@@ -291,8 +281,7 @@ def build(path):
     # channel, with the nets of the parts below it at the bottom
     order = ["vdd", "in0", "in1", "in2", "in3", "sense0", "sense1", "sense2", "sense3",
              "out0", "out1", "out2", "out3", "vbpk", "vbnc", "nr", "nt1", "nt2", "np1", "np2",
-             "sleep", "awake", "boost", "boostb", "nbt1", "nbt2", "nbt3", "nbp1", "nbp2", "nbp3",
-             "vbpb", "vbpcb", "vbnb",
+             "sleep", "awake", "boostb",
              "vbp", "vbpc", "iref", "vbn", "vss", "a0", "a1", "a2", "a3"]
     # row buses kept apart, as each runs the length of the array beside the next
     channel_bottom = core.plan_tracks(order, ("vdd", "vss"), ("in0", "in1", "in2", "in3"))

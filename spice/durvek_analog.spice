@@ -43,7 +43,7 @@ xcell32 xd2 td32 row3 vbp vbpc vdd vss dcell
 xcell33 xd3 td33 row3 vbp vbpc vdd vss dcell
 
 * row amplifiers and bias
-xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc sleep_bias awake_bias boost_bias boostb_bias vdd vss core
+xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc sleep_bias awake_bias boostb_bias vdd vss core
 
 * winner-take-all and comparators
 xwta out0 out1 out2 out3 reset vc vc o0 o1 o2 o3 vbn sleep_bias vdd vss wta
@@ -59,7 +59,6 @@ xbufsleep sleep vss vss vdd vdd sleep_bias sky130_fd_sc_hd__buf_2
 xinvawake sleep vss vss vdd vdd awake_bias sky130_fd_sc_hd__inv_2
 * the twenty divider switch gates, about 1 pF, get their own driver
 xinvawakediv sleep vss vss vdd vdd awake_div sky130_fd_sc_hd__inv_4
-xbufboost boost vss vss vdd vdd boost_bias sky130_fd_sc_hd__buf_2
 xinvboost boost vss vss vdd vdd boostb_bias sky130_fd_sc_hd__inv_2
 xbufwin0 cmp0 vss vss vdd vdd win0 sky130_fd_sc_hd__buf_1
 xbufwin1 cmp1 vss vss vdd vdd win1 sky130_fd_sc_hd__buf_1
