@@ -17,7 +17,8 @@ LAYERS = {
 }
 
 PORTS = ["iref", "in0", "in1", "in2", "in3", "sense0", "sense1", "sense2", "sense3",
-         "out0", "out1", "out2", "out3", "vbn", "vbp", "vbpc", "vdd", "vss"]
+         "out0", "out1", "out2", "out3", "vbn", "vbp", "vbpc", "sleep", "awake", "boostb",
+         "vdd", "vss"]
 
 CONTACT = 170
 CONTACT_PITCH = 360
@@ -25,6 +26,9 @@ DIFF_ENCLOSURE = 60
 STRIPE = 320
 DEVICE_SPACE = 500
 SECTION_GAP = 3000
+
+# units of the cell tail replica, sinks and cascodes
+TAIL_UNITS = 8
 TAP_BOTTOM, TAP_TOP = -1060, -650
 TRACK_TOP = -2500
 
@@ -224,6 +228,9 @@ def build(path):
     # matched w=5 l=8 array and the standard-vt line capacitors
     devices = [(5000, 8000, *unit[name], "vss", 100) for name in matched_order()]
     devices += [(10000, 10000, "vss", "vbn", "vss", 100), (5000, 5000, "vss", "vbnc", "vss", 100)]
+
+    # rest of the tail replica's sinks, the same unit beside the array
+    devices += [(5000, 8000, "nt1", "vbn", "vss", 100)] * (TAIL_UNITS - 1)
     end, standard = core.section(0, devices)
     core.box("nsdm", standard.left - 125, standard.bottom - 125, standard.right + 125, standard.top + 125)
 
@@ -234,7 +241,12 @@ def build(path):
         devices += [(20000, 500, f"a{row}", f"sense{row}", "vss", 160)] * 2
         devices.append((20000, 500, f"out{row}", f"a{row}", f"in{row}", 160))
     devices += [(4000, 1000, "vbnc", "vbnc", "nr", 100)] + [(20000, 500, "nr", "nr", "vss", 160)] * 2
-    devices += [(5000, 1000, "vbp", "vbnc", "nt1", 100), (5000, 1000, "vbpc", "vbnc", "np1", 100)]
+    devices += [(5000, 1000, "vbp", "vbnc", "nt1", 100)] * TAIL_UNITS + [(5000, 1000, "vbpc", "vbnc", "np1", 100)]
+
+    # standby pulls
+    devices += [(4000, 500, "iref", "sleep", "vss", 160), (1000, 500, "vbnc", "sleep", "vss", 160)]
+    for row in range(4):
+        devices += [(1000, 500, f"a{row}", "sleep", "vss", 160), (1000, 500, f"in{row}", "sleep", "vss", 160)]
     nmos_end, lvt = core.section(end + SECTION_GAP - 1000, devices)
     core.box("nsdm", lvt.left - 125, lvt.bottom - 125, lvt.right + 125, lvt.top + 125)
     core.box("lvtn", lvt.left - 250, lvt.bottom - 250, lvt.right + 250, lvt.top + 250)
@@ -247,10 +259,15 @@ def build(path):
     p_start = nmos_end + SECTION_GAP
     devices = [(4000, 2000, f"a{row}", "vbpk", "vdd", 100) for row in range(4)]
     devices += [(5000, 2000, "vbpk", "vbpk", "vdd", 100), (4000, 2000, "vbnc", "vbpk", "vdd", 100),
-                (20000, 4000, "nt2", "vbp", "vdd", 100), (10000, 500, "vbp", "vbpc", "nt2", 160),
+                *[(20000, 4000, "nt2", "vbp", "vdd", 100)] * TAIL_UNITS,
+                *[(10000, 500, "vbp", "vbpc", "nt2", 160)] * TAIL_UNITS,
                 (10000, 500, "vbpc", "vbpc", "np2", 160), (4000, 2000, "np2", "vbpc", "vdd", 100),
                 (8000, 8000, "vdd", "vbpk", "vdd", 100), (10000, 10000, "vdd", "vbp", "vdd", 100),
                 (10000, 10000, "vdd", "vbpc", "vdd", 100)]
+
+    # standby pulls and the cascode line lift
+    devices += [(1000, 500, net, "awake", "vdd", 160) for net in ("vbpk", "vbp", "vbpc")]
+    devices.append((1000, 500, "vbnc", "boostb", "vdd", 160))
     p_end, pmos = core.section(p_start, devices)
     core.box("psdm", pmos.left - 125, pmos.bottom - 125, pmos.right + 125, pmos.top + 125)
     core.box("lvtn", pmos.left - 250, pmos.bottom - 250, pmos.right + 250, pmos.top + 250)
@@ -264,6 +281,7 @@ def build(path):
     # channel, with the nets of the parts below it at the bottom
     order = ["vdd", "in0", "in1", "in2", "in3", "sense0", "sense1", "sense2", "sense3",
              "out0", "out1", "out2", "out3", "vbpk", "vbnc", "nr", "nt1", "nt2", "np1", "np2",
+             "sleep", "awake", "boostb",
              "vbp", "vbpc", "iref", "vbn", "vss", "a0", "a1", "a2", "a3"]
     # row buses kept apart, as each runs the length of the array beside the next
     channel_bottom = core.plan_tracks(order, ("vdd", "vss"), ("in0", "in1", "in2", "in3"))
