@@ -273,8 +273,8 @@ def build(path):
     parts_top = channel_bottom - 3000
     x = 4000
     for row in range(4):
-        core.connect(core.mim(x, parts_top, 14000, f"a{row}", "vss"), via2=True)
-        x += 18000
+        core.connect(core.mim(x, parts_top, 18000, f"a{row}", "vss"), via2=True)
+        x += 22000
     x = p_start
     strap_y = parts_top - 3000
     while not (core.is_free(x + 300, strap_y + 500, "iref") and core.is_free(x + 2900, strap_y + 500, "vbn")):

@@ -20,8 +20,8 @@ xm4 a vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xm2 out a in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * dominant pole
-* about 0.39 pF, which brings back the crossover that the wide m1 raises and still
-* lets node a slew back within the settling budget
-xca a vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* about 0.65 pF, which puts the crossover near 3.2 times under gm2/C_bus with m2 at 4 uA
+* node a then slews at ik/Ca, near 6.5 mV/ns, which the rise edge still covers inside the fall's tail
+xca a vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 .ends
