@@ -15,6 +15,10 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.15
 
+# small clock buffers and no root buffer ladder, because the free-running part of the tree is what
+# standby pays for
+export CTS_ARGS = -buf_list "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2" -root_buf sky130_fd_sc_hd__clkbuf_2 -repair_clock_nets
+
 # repair runs after the tree, once the SDC is read again with a propagated clock
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DURVEK_ROOT)/flow/post_cts.tcl

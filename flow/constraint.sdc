@@ -12,8 +12,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-set_input_delay -clock clk -max [expr {0.3 * $period}] [get_ports strobe]
-set_input_delay -clock clk -min 0.0 [get_ports strobe]
+set_input_delay -clock clk -max [expr {0.3 * $period}] [get_ports {strobe fast}]
+set_input_delay -clock clk -min 0.0 [get_ports {strobe fast}]
 set_output_delay -clock clk -max [expr {0.3 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
@@ -28,3 +28,8 @@ set_false_path -hold -from [get_ports {win[*]}]
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay -ignore_clock_latency $period -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# en only reaches its own two-flop synchroniser on the free-running clock
+set_input_delay -clock clk 0.0 [get_ports en]
+set_max_delay -ignore_clock_latency $period -from [get_ports en]
+set_false_path -hold -from [get_ports en]

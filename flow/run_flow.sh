@@ -68,3 +68,22 @@ for corner in slow fast; do
     fi
     echo "slack_${corner}_ns = $slack"
 done
+
+# supply current at the typical corner, standby and default activity
+typical=$lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+for mode in standby active; do
+    STA_ODB=$results/6_final.odb STA_SPEF=$results/6_final.spef STA_LIBERTY=$typical \
+        STA_SDC=$root/flow/constraint.sdc POWER_MODE=$mode POWER_REPORT=$work/power_$mode.rpt \
+        openroad -no_init -no_splash -exit "$root/flow/power.tcl" > "power_$mode.log" 2>&1 || {
+            tail -n 20 "power_$mode.log"
+            echo "power in $mode failed" >&2
+            exit 1
+        }
+    watts=$(sed -n 's/^total_power_w = \([0-9][0-9.eE+-]*\)$/\1/p' "power_$mode.log")
+    if [[ -z $watts ]]; then
+        tail -n 20 "power_$mode.log"
+        echo "no power in $mode" >&2
+        exit 1
+    fi
+    echo "${mode}_logic_ua = $(awk -v watts="$watts" 'BEGIN { printf "%.3f", watts / 1.8 * 1e6 }')"
+done

@@ -8,8 +8,10 @@ module durvek_analog_model (
     input  real        row_offset_ua [0:3],
     input  real        comparator_offset_ua [0:3],
     input  logic       wta_reset,
+    input  logic       sleep,
     output logic [3:0] win,
-    output real        row_ua [0:3]
+    output real        row_ua [0:3],
+    output real        standby_supply_ua
 );
 
     // input dividers, pin source behind 1 kOhm to divided node
@@ -36,7 +38,11 @@ module durvek_analog_model (
     real comparator_offset_ua_nominal;
     real decision_delay_ns;
 
-    localparam int NAMES = 21;
+    // standby
+    real standby_ua;
+    real wake_ns;
+
+    localparam int NAMES = 23;
 
     // Icarus has no string arrays, so the table's names are kept in this function
     function automatic string name_of(input int index);
@@ -62,6 +68,8 @@ module durvek_analog_model (
             18: return "comparator_trip_ua";
             19: return "comparator_offset_ua_nominal";
             20: return "decision_delay_ns";
+            21: return "standby_ua";
+            22: return "wake_ns";
             default: return "";
         endcase
     endfunction
@@ -141,6 +149,8 @@ module durvek_analog_model (
                 18: comparator_trip_ua = value;
                 19: comparator_offset_ua_nominal = value;
                 20: decision_delay_ns = value;
+                21: standby_ua = value;
+                22: wake_ns = value;
             endcase
         end
         $fclose(handle);
@@ -151,6 +161,8 @@ module durvek_analog_model (
         if (wta_width_ua <= 0.0 || decision_delay_ns < 0.0)
             $fatal(1, "durvek_model: %s has wta_width_ua %g and decision_delay_ns %g", path,
                    wta_width_ua, decision_delay_ns);
+        if (standby_ua < 0.0 || wake_ns < 0.0)
+            $fatal(1, "durvek_model: %s has standby_ua %g and wake_ns %g", path, standby_ua, wake_ns);
         loaded = 1'b1;
     end
 
@@ -220,7 +232,32 @@ module durvek_analog_model (
         if (settled_count == release_count && !wta_reset)
             settled = 1'b1;
 
-    assign win = (settled && wta_reset !== 1'b1) ? decision : 4'b0000;
+    // wake
+    // The bias and comparators are not modelled through their wake-up, so win is held low for wake_ns
+    // after sleep falls. Each fall is numbered, so a sleep pulse inside the wait restarts it.
+    int sleep_count = 0;
+    int woken_count = 0;
+    logic woken = 1'b0;
+
+    always @(posedge sleep) begin
+        sleep_count = sleep_count + 1;
+        woken = 1'b0;
+    end
+
+    always @(negedge sleep) begin
+        sleep_count = sleep_count + 1;
+        woken = 1'b0;
+        woken_count <= #(wake_ns) sleep_count;
+    end
+
+    always @(woken_count)
+        if (woken_count == sleep_count && sleep === 1'b0)
+            woken = 1'b1;
+
+    // only the standby current is modelled, and the active supply is the idd bench's on transistors
+    assign standby_supply_ua = (sleep === 1'b0) ? 0.0 : standby_ua;
+
+    assign win = (woken && settled && wta_reset !== 1'b1) ? decision : 4'b0000;
 
 endmodule
 
@@ -233,13 +270,19 @@ module durvek_model (
     input  real        comparator_offset_ua [0:3],
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       en,
+    input  logic       fast,
     input  logic       strobe,
     output logic [1:0] index,
     output logic       valid,
     output logic       no_winner,
+    output logic       ready,
+    output logic       sleep,
+    output logic       boost,
     output logic       wta_reset,
     output logic [3:0] win,
-    output real        row_ua [0:3]
+    output real        row_ua [0:3],
+    output real        standby_supply_ua
 );
 
     durvek_analog_model analog (
@@ -249,19 +292,26 @@ module durvek_model (
         .row_offset_ua(row_offset_ua),
         .comparator_offset_ua(comparator_offset_ua),
         .wta_reset(wta_reset),
+        .sleep(sleep),
         .win(win),
-        .row_ua(row_ua)
+        .row_ua(row_ua),
+        .standby_supply_ua(standby_supply_ua)
     );
 
     sequencer control (
         .clk(clk),
         .rst_n(rst_n),
+        .en(en),
+        .fast(fast),
         .strobe(strobe),
         .win(win),
         .wta_reset(wta_reset),
         .index(index),
         .valid(valid),
-        .no_winner(no_winner)
+        .no_winner(no_winner),
+        .ready(ready),
+        .sleep(sleep),
+        .boost(boost)
     );
 
 endmodule

@@ -15,10 +15,16 @@ module model_tb;
     real row_ua [0:3];
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic en = 1'b1;
+    logic fast = 1'b0;
     logic strobe = 1'b0;
     logic [1:0] index;
     logic valid;
     logic no_winner;
+    logic ready;
+    logic sleep;
+    logic boost;
+    real standby_supply_ua;
     logic wta_reset;
     logic [3:0] win;
 
@@ -30,13 +36,19 @@ module model_tb;
         .comparator_offset_ua(comparator_offset_ua),
         .clk(clk),
         .rst_n(rst_n),
+        .en(en),
+        .fast(fast),
         .strobe(strobe),
         .index(index),
         .valid(valid),
         .no_winner(no_winner),
+        .ready(ready),
+        .sleep(sleep),
+        .boost(boost),
         .wta_reset(wta_reset),
         .win(win),
-        .row_ua(row_ua)
+        .row_ua(row_ua),
+        .standby_supply_ua(standby_supply_ua)
     );
 
     always #10 clk = ~clk;
@@ -68,6 +80,7 @@ module model_tb;
         // reset
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
+        wait (ready === 1'b1);
         repeat (2) @(negedge clk);
 
         // one strobe a decision

@@ -5,7 +5,16 @@ module durvek_tb;
     localparam real PERIOD_NS = 20.0;
     localparam real STROBE_TO_VALID_NS = 250.0;
     localparam int MAX_VECTORS = 64;
-    localparam int WATCHDOG_CYCLES = 4000;
+    localparam real FAST_STROBE_TO_VALID_NS = 140.0;
+    localparam int WATCHDOG_CYCLES = 12000;
+
+    // sequence lengths, kept here so that a changed default in the sequencer is caught
+    localparam int RESET_CYCLES = 2;
+    localparam int EVAL_CYCLES = 5;
+    localparam int FAST_RESET_CYCLES = 1;
+    localparam int FAST_EVAL_CYCLES = 3;
+    localparam int BOOST_CYCLES = 25;
+    localparam int WAKE_CYCLES = 45;
 
     real        vdd = 1.8;
     real        x [0:3];
@@ -14,10 +23,16 @@ module durvek_tb;
     real        comparator_offset_ua [0:3];
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       en = 1'b0;
+    logic       fast = 1'b0;
     logic       strobe = 1'b0;
     logic [1:0] index;
     logic       valid;
     logic       no_winner;
+    logic       ready;
+    logic       sleep;
+    logic       boost;
+    real        standby_supply_ua;
     logic       wta_reset;
     logic [3:0] win;
     real        row_ua [0:3];
@@ -29,6 +44,8 @@ module durvek_tb;
     real wta_tail_ua;
     real comparator_trip_ua;
     real decision_delay_ns;
+    real standby_ua;
+    real wake_ns;
 
     // vectors from the file, twenty pins each
     int  vector_count = 0;
@@ -44,6 +61,15 @@ module durvek_tb;
     realtime valid_rise = 0.0;
     realtime win_change = 0.0;
     bit      win_changed = 1'b0;
+    realtime en_rise = 0.0;
+    realtime reset_release = 0.0;
+    realtime sleep_rise = 0.0;
+    realtime sleep_fall = 0.0;
+    realtime ready_rise = 0.0;
+    realtime boost_rise = 0.0;
+    realtime boost_fall = 0.0;
+    realtime woken_rise = 0.0;
+    int      gated_edges = 0;
 
     durvek_model dut (
         .vdd(vdd),
@@ -53,14 +79,22 @@ module durvek_tb;
         .comparator_offset_ua(comparator_offset_ua),
         .clk(clk),
         .rst_n(rst_n),
+        .en(en),
+        .fast(fast),
         .strobe(strobe),
         .index(index),
         .valid(valid),
         .no_winner(no_winner),
+        .ready(ready),
+        .sleep(sleep),
+        .boost(boost),
         .wta_reset(wta_reset),
         .win(win),
-        .row_ua(row_ua)
+        .row_ua(row_ua),
+        .standby_supply_ua(standby_supply_ua)
     );
+
+
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
@@ -81,6 +115,15 @@ module durvek_tb;
         end
 
     always @(posedge valid) valid_rise = $realtime;
+    always @(posedge en) en_rise = $realtime;
+    always @(posedge rst_n) reset_release = $realtime;
+    always @(posedge sleep) sleep_rise = $realtime;
+    always @(negedge sleep) sleep_fall = $realtime;
+    always @(posedge ready) ready_rise = $realtime;
+    always @(posedge boost) boost_rise = $realtime;
+    always @(negedge boost) boost_fall = $realtime;
+    always @(posedge dut.analog.woken) woken_rise = $realtime;
+    always @(posedge dut.control.gated_clk) gated_edges++;
 
     task automatic check(input bit condition, input string what);
         checks++;
@@ -97,6 +140,22 @@ module durvek_tb;
             check(win === 4'b0000, $sformatf("win %b while wta_reset is high", win));
     end
 
+    // standby holds every output, and nothing is decided before ready
+    always @(posedge clk) begin
+        #1;
+        if (sleep === 1'b1)
+            check(wta_reset === 1'b1 && index === 2'd0 && valid === 1'b0 && no_winner === 1'b0
+                  && ready === 1'b0 && boost === 1'b0 && win === 4'b0000
+                  && standby_supply_ua == standby_ua,
+                  $sformatf("standby: wta_reset %b index %0d valid %b no_winner %b ready %b boost %b win %b supply %.2f uA",
+                            wta_reset, index, valid, no_winner, ready, boost, win, standby_supply_ua));
+        else if (sleep === 1'b0 && ready !== 1'b1)
+            check(wta_reset === 1'b1 && valid === 1'b0 && no_winner === 1'b0 && standby_supply_ua == 0.0,
+                  $sformatf("waking: wta_reset %b valid %b no_winner %b", wta_reset, valid, no_winner));
+        else
+            check(sleep === 1'b0 && ready === 1'b1, $sformatf("sleep %b and ready %b known", sleep, ready));
+    end
+
     initial begin
         repeat (WATCHDOG_CYCLES) @(posedge clk);
         $fatal(1, "durvek_tb: no end after %0d cycles", WATCHDOG_CYCLES);
@@ -108,6 +167,8 @@ module durvek_tb;
         wta_tail_ua = dut.analog.wta_tail_ua;
         comparator_trip_ua = dut.analog.comparator_trip_ua;
         decision_delay_ns = dut.analog.decision_delay_ns;
+        standby_ua = dut.analog.standby_ua;
+        wake_ns = dut.analog.wake_ns;
     endtask
 
     // lines are name,x0..x3,t00..t33,winner after a comment and a header
@@ -197,37 +258,47 @@ module durvek_tb;
         strobe = 1'b0;
     endtask
 
-    // expected is the winning row, or -1 when no_winner must be set
-    task automatic evaluate(input int expected, input string label);
+    // expected is the winning row, or -1 when no_winner must be set; short selects the fast sequence
+    task automatic evaluate_sequence(input int expected, input string label, input bit short);
         realtime sample_edge;
         realtime capture_edge;
         int pulses;
+        int reset_cycles;
+        int output_edge;
+        real limit_ns;
+        reset_cycles = short ? FAST_RESET_CYCLES : RESET_CYCLES;
+        output_edge = short ? FAST_RESET_CYCLES + FAST_EVAL_CYCLES + 2 : RESET_CYCLES + EVAL_CYCLES + 2;
+        limit_ns = short ? FAST_STROBE_TO_VALID_NS : STROBE_TO_VALID_NS;
         pulses = reset_pulses;
+        fast = short;
         launch(sample_edge);
-        capture_edge = sample_edge + 7 * PERIOD_NS;
+        capture_edge = sample_edge + (output_edge - 2) * PERIOD_NS;
 
         check(wta_reset === 1'b1, {label, ": wta_reset rises at the sampling edge"});
         check(valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
               {label, ": a new strobe clears index, valid and no_winner"});
+        for (int cycle = 1; cycle < reset_cycles; cycle++) begin
+            next_edge();
+            check(wta_reset === 1'b1, $sformatf("%s: wta_reset held through cycle %0d", label, cycle + 1));
+        end
         next_edge();
-        check(wta_reset === 1'b1, {label, ": wta_reset held through the second cycle"});
-        next_edge();
-        check(wta_reset === 1'b0, {label, ": wta_reset released two cycles after sampling"});
-        check(reset_fall - reset_rise > 2 * PERIOD_NS - 0.01 && reset_fall - reset_rise < 2 * PERIOD_NS + 0.01,
+        check(wta_reset === 1'b0, $sformatf("%s: wta_reset released %0d cycles after sampling", label, reset_cycles));
+        check(reset_fall - reset_rise > reset_cycles * PERIOD_NS - 0.01
+              && reset_fall - reset_rise < reset_cycles * PERIOD_NS + 0.01,
               $sformatf("%s: wta_reset high for %.2f ns", label, reset_fall - reset_rise));
         check(capture_edge - reset_fall > decision_delay_ns,
               $sformatf("%s: capture %.1f ns after release, decision delay %.1f ns", label,
                         capture_edge - reset_fall, decision_delay_ns));
-        repeat (6) begin
+        repeat (output_edge - reset_cycles - 1) begin
             next_edge();
             check(valid === 1'b0, {label, ": valid low before the output edge"});
         end
         next_edge();
 
-        check(valid === 1'b1, {label, ": valid nine cycles after sampling"});
-        check(valid_rise - sample_edge < 9 * PERIOD_NS + 0.01,
+        check(valid === 1'b1, $sformatf("%s: valid %0d cycles after sampling", label, output_edge));
+        check(valid_rise - sample_edge < output_edge * PERIOD_NS + 0.01,
               $sformatf("%s: valid %.1f ns after the sampling edge", label, valid_rise - sample_edge));
-        check(valid_rise - strobe_rise <= STROBE_TO_VALID_NS,
+        check(valid_rise - strobe_rise <= limit_ns,
               $sformatf("%s: strobe to valid %.1f ns", label, valid_rise - strobe_rise));
         check(reset_pulses == pulses + 1, $sformatf("%s: %0d wta_reset pulses for one strobe", label,
                                                     reset_pulses - pulses));
@@ -241,6 +312,62 @@ module durvek_tb;
             check(win_changed && win_change < capture_edge,
                   $sformatf("%s: comparators settle before the capture edge", label));
         end
+    endtask
+
+    task automatic evaluate(input int expected, input string label);
+        evaluate_sequence(expected, label, 1'b0);
+    endtask
+
+    // en raised and held; sleep, boost and ready follow on exact edges of the free-running clock
+    task automatic wake(input string label);
+        realtime raised;
+        raised = en === 1'b1 && en_rise < reset_release ? reset_release : $realtime;
+        if (en === 1'b1 && en_rise > reset_release)
+            raised = en_rise;
+        en = 1'b1;
+        wait (ready === 1'b1);
+        next_edge();
+        check(sleep_fall > raised && sleep_fall - raised < 3 * PERIOD_NS + 0.01
+              && sleep_fall - raised > 2 * PERIOD_NS,
+              $sformatf("%s: sleep falls %.1f ns after en, through the synchroniser", label, sleep_fall - raised));
+        check(ready_rise - sleep_fall > WAKE_CYCLES * PERIOD_NS - 0.01
+              && ready_rise - sleep_fall < WAKE_CYCLES * PERIOD_NS + 0.01,
+              $sformatf("%s: ready %.1f ns after sleep falls, %0d cycles expected", label,
+                        ready_rise - sleep_fall, WAKE_CYCLES));
+        check(boost_rise - sleep_fall > -0.01 && boost_rise - sleep_fall < 0.01,
+              $sformatf("%s: boost rises %.1f ns after sleep falls", label, boost_rise - sleep_fall));
+        check(boost_fall - boost_rise > BOOST_CYCLES * PERIOD_NS - 0.01
+              && boost_fall - boost_rise < BOOST_CYCLES * PERIOD_NS + 0.01,
+              $sformatf("%s: boost high for %.1f ns, %0d cycles expected", label, boost_fall - boost_rise,
+                        BOOST_CYCLES));
+        check(woken_rise - sleep_fall > wake_ns - 0.01 && woken_rise - sleep_fall < wake_ns + 0.01,
+              $sformatf("%s: model awake %.1f ns after sleep falls, wake_ns %.1f", label,
+                        woken_rise - sleep_fall, wake_ns));
+        check(ready_rise >= woken_rise,
+              $sformatf("%s: ready %.1f ns before the model wakes", label, woken_rise - ready_rise));
+        check(wta_reset === 1'b0 && valid === 1'b0 && boost === 1'b0 && standby_supply_ua == 0.0,
+              $sformatf("%s: idle after ready, wta_reset %b valid %b boost %b", label, wta_reset, valid, boost));
+    endtask
+
+    // en lowered; sleep follows through the synchroniser and the gated clock stops
+    task automatic stand_by(input int count, input string label);
+        realtime lowered;
+        int edges;
+        bit was_awake;
+        was_awake = sleep === 1'b0;
+        en = 1'b0;
+        lowered = $realtime;
+        idle(3);
+        if (was_awake)
+            check(sleep_rise - lowered > 2 * PERIOD_NS && sleep_rise - lowered < 3 * PERIOD_NS + 0.01,
+                  $sformatf("%s: sleep rises %.1f ns after en falls", label, sleep_rise - lowered));
+        check(sleep === 1'b1, {label, ": sleep high"});
+        next_edge();
+        edges = gated_edges;
+        idle(count);
+        check(gated_edges == edges, $sformatf("%s: %0d gated clock edges in %0d cycles of standby", label,
+                                              gated_edges - edges, count));
+        check(sleep === 1'b1 && valid === 1'b0 && ready === 1'b0, {label, ": still in standby"});
     endtask
 
     // outputs must not move for count cycles while the inputs change
@@ -280,13 +407,18 @@ module durvek_tb;
         #1;
         rst_n = 1'b0;
         #1;
-        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
-              "outputs cleared during reset");
+        check(wta_reset === 1'b1 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0
+              && ready === 1'b0 && sleep === 1'b1 && boost === 1'b0,
+              "standby outputs during reset");
         idle(2);
         rst_n = 1'b1;
         idle(2);
-        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
-              "outputs cleared after reset");
+        check(wta_reset === 1'b1 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0
+              && ready === 1'b0 && sleep === 1'b1,
+              "standby after reset with en low");
+        stand_by(20, "power-up standby");
+        check(standby_supply_ua == standby_ua, $sformatf("standby supply %.2f uA", standby_supply_ua));
+        wake("power-up wake");
 
         // one clear winner per row
         for (int row = 0; row < 4; row++) begin
@@ -391,12 +523,15 @@ module durvek_tb;
         #5;
         rst_n = 1'b0;
         #1;
-        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
+        check(wta_reset === 1'b1 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0
+              && sleep === 1'b1 && ready === 1'b0,
               "reset in the wta_reset phase clears the outputs");
         idle(2);
         rst_n = 1'b1;
         idle(12);
-        check(valid === 1'b0 && wta_reset === 1'b0, "no decision after a reset in the wta_reset phase");
+        check(valid === 1'b0 && wta_reset === 1'b1 && ready === 1'b0,
+              "no decision after a reset in the wta_reset phase");
+        wake("wake after a reset in the wta_reset phase");
 
         // reset during the evaluation
         evaluate(1, "before the reset in the evaluation");
@@ -406,12 +541,15 @@ module durvek_tb;
         #5;
         rst_n = 1'b0;
         #1;
-        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
+        check(wta_reset === 1'b1 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0
+              && sleep === 1'b1 && ready === 1'b0,
               "reset in the evaluation clears the outputs");
         idle(2);
         rst_n = 1'b1;
         idle(12);
-        check(valid === 1'b0 && reset_pulses == pulses + 1, "no decision after a reset in the evaluation");
+        // the strobe's pulse, and the reset's own, which holds wta_reset until ready
+        check(valid === 1'b0 && reset_pulses == pulses + 2, "no decision after a reset in the evaluation");
+        wake("wake after a reset in the evaluation");
         evaluate(1, "first strobe after the reset in the evaluation");
 
         // reset while a decision is held
@@ -420,13 +558,140 @@ module durvek_tb;
         #5;
         rst_n = 1'b0;
         #1;
-        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
+        check(wta_reset === 1'b1 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0
+              && sleep === 1'b1 && ready === 1'b0,
               "reset clears a held decision");
         idle(2);
         rst_n = 1'b1;
         idle(2);
+        wake("wake after the reset of a held decision");
         apply_rows(4'b0100);
         evaluate(2, "first strobe after the reset of a held decision");
+
+        // fast sequence
+        apply_rows(4'b0010);
+        evaluate_sequence(1, "fast row 1", 1'b1);
+        apply_rows(4'b1000);
+        evaluate_sequence(3, "fast row 3", 1'b1);
+        apply_rows(4'b0110);
+        evaluate_sequence(-1, "fast tie of rows 1 and 2", 1'b1);
+        apply_rows(4'b0001);
+        evaluate_sequence(0, "normal after fast", 1'b0);
+
+        // fast raised during a normal evaluation counts from the next strobe
+        apply_rows(4'b0100);
+        fast = 1'b0;
+        launch(sample_edge);
+        fast = 1'b1;
+        idle(6);
+        check(valid === 1'b0, "fast raised mid-evaluation: no decision at the fast output edge");
+        idle(3);
+        check(valid === 1'b1 && index === 2'd2 && valid_rise - sample_edge > 9 * PERIOD_NS - 0.01,
+              $sformatf("fast raised mid-evaluation: valid %.1f ns after sampling", valid_rise - sample_edge));
+        evaluate_sequence(2, "fast at the next strobe", 1'b1);
+
+        // fast lowered during a fast evaluation
+        apply_rows(4'b1000);
+        fast = 1'b1;
+        launch(sample_edge);
+        fast = 1'b0;
+        idle(6);
+        check(valid === 1'b1 && index === 2'd3 && valid_rise - sample_edge < 6 * PERIOD_NS + 0.01,
+              $sformatf("fast lowered mid-evaluation: valid %.1f ns after sampling", valid_rise - sample_edge));
+        evaluate(3, "normal at the next strobe");
+
+        // fast unknown between strobes
+        fast = 1'bx;
+        idle(5);
+        check(valid === 1'b1 && index === 2'd3 && no_winner === 1'b0 && wta_reset === 1'b0,
+              "fast unknown between strobes leaves the decision");
+        fast = 1'b0;
+
+        // standby entered during the evaluation ends it without a decision
+        apply_rows(4'b0001);
+        pulses = reset_pulses;
+        launch(sample_edge);
+        idle(3);
+        stand_by(40, "standby during the evaluation");
+        check(valid_rise < sample_edge, "standby during the evaluation: no decision");
+        wake("wake after standby during the evaluation");
+        check(valid === 1'b0 && index === 2'd0, "wake after standby: no decision held");
+        evaluate(0, "first strobe after standby");
+
+        // standby entered in the wta_reset phase, and on the output edge
+        apply_rows(4'b0100);
+        launch(sample_edge);
+        en = 1'b0;
+        idle(3);
+        check(sleep === 1'b1 && valid === 1'b0, "standby in the wta_reset phase");
+        wake("wake after standby in the wta_reset phase");
+        launch(sample_edge);
+        idle(5);
+        en = 1'b0;
+        idle(3);
+        check(sleep === 1'b1 && valid === 1'b0 && valid_rise < sample_edge, "standby as the decision is due");
+        wake("wake after standby as the decision was due");
+        evaluate(2, "first strobe after standby as the decision was due");
+
+        // en low for one sampled cycle while busy
+        apply_rows(4'b1000);
+        launch(sample_edge);
+        idle(1);
+        en = 1'b0;
+        next_edge();
+        en = 1'b1;
+        idle(4);
+        check(sleep_rise > sample_edge && valid === 1'b0 && ready === 1'b0,
+              "en toggled while busy: standby taken and the evaluation ended");
+        idle(10);
+        check(valid_rise < sample_edge, "en toggled while busy: no decision");
+        wake("wake after en toggled while busy");
+        evaluate(3, "first strobe after en toggled while busy");
+
+        // en low between two edges is never sampled
+        apply_rows(4'b0010);
+        pulses = reset_pulses;
+        launch(sample_edge);
+        idle(2);
+        #3;
+        en = 1'b0;
+        #5;
+        en = 1'b1;
+        idle(8);
+        check(sleep_rise < sample_edge && valid === 1'b1 && index === 2'd1,
+              "en glitch between edges: the evaluation completes");
+
+        // strobes before ready are ignored, including one still high when ready rises
+        apply_rows(4'b0100);
+        stand_by(5, "standby before early strobes");
+        en = 1'b1;
+        idle(10);
+        pulses = reset_pulses;
+        launch(sample_edge);
+        idle(5);
+        check(valid === 1'b0 && ready === 1'b0, "strobe before ready: no decision");
+        strobe = 1'b1;
+        wait (ready === 1'b1);
+        idle(15);
+        check(valid === 1'b0 && valid_rise < sample_edge && reset_pulses == pulses,
+              "strobe before ready: ignored, also when held through ready");
+        strobe = 1'b0;
+        idle(1);
+        evaluate(2, "first strobe after ready");
+
+        // reset while in standby keeps standby, and en then wakes the macro normally
+        stand_by(5, "standby before reset");
+        #5;
+        rst_n = 1'b0;
+        #1;
+        check(sleep === 1'b1 && wta_reset === 1'b1 && valid === 1'b0 && ready === 1'b0 && boost === 1'b0,
+              "reset in standby: standby outputs");
+        idle(2);
+        rst_n = 1'b1;
+        stand_by(20, "standby after reset in standby");
+        wake("wake after reset in standby");
+        apply_rows(4'b0001);
+        evaluate_sequence(0, "fast strobe after reset in standby", 1'b1);
 
         check(checks > 0, "checks were made");
         $display("checks = %0d", checks);

@@ -4,19 +4,24 @@ module sequencer_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       en = 1'b1;
+    logic       fast = 1'b0;
     logic       strobe = 1'b0;
     logic [3:0] win = 4'b0000;
     logic       wta_reset;
     logic [1:0] index;
     logic       valid;
     logic       no_winner;
+    logic       ready;
+    logic       sleep;
+    logic       boost;
 
     int checks = 0;
     int failures = 0;
     int reset_pulses = 0;
 
     sequencer dut (
-        .clk, .rst_n, .strobe, .win, .wta_reset, .index, .valid, .no_winner
+        .clk, .rst_n, .en, .fast, .strobe, .win, .wta_reset, .index, .valid, .no_winner, .ready, .sleep, .boost
     );
 
     always #10 clk = ~clk;
@@ -43,23 +48,48 @@ module sequencer_tb;
         strobe = 1'b0;
     endtask
 
-    // strobe sampled at e0; wta_reset over e0 to e2; win captured at e7; outputs at e9
-    task automatic evaluate(input logic [3:0] pattern, input bit single, input logic [1:0] expected);
+    // counts sleep falling as cycle 0; boost over cycles 0 to 24, ready from cycle 45
+    task automatic wake();
+        int count;
+        en = 1'b1;
+        if (sleep !== 1'b1)
+            check(1'b0, "wake starts in standby");
+        wait (sleep === 1'b0);
+        count = 0;
+        while (ready !== 1'b1) begin
+            check(boost === (count < 25), $sformatf("boost %b at wake cycle %0d", boost, count));
+            check(wta_reset === 1'b1 && valid === 1'b0, "wta_reset held and valid low while waking");
+            @(posedge clk);
+            #1;
+            count++;
+        end
+        check(count == 45, $sformatf("ready %0d cycles after sleep falls", count));
+        check(wta_reset === 1'b0 && boost === 1'b0, "idle once ready");
+        #1;
+    endtask
+
+    // strobe sampled at e0; wta_reset over e0 to e2 (e1 when fast); win captured at e7 (e4);
+    // outputs at e9 (e6)
+    task automatic evaluate(input logic [3:0] pattern, input bit single, input logic [1:0] expected,
+                            input bit short = 1'b0);
         int reset_before;
         reset_before = reset_pulses;
         win = 4'bxxxx;
+        fast = short;
         pulse_strobe();
         check(wta_reset === 1'b1, "wta_reset asserted at e0");
         check(valid === 1'b0, "valid cleared at e0");
+        if (!short) begin
+            cycles(1);
+            check(wta_reset === 1'b1, "wta_reset held through e1");
+        end
         cycles(1);
-        check(wta_reset === 1'b1, "wta_reset held through e1");
-        cycles(1);
-        check(wta_reset === 1'b0, "wta_reset released at e2");
+        check(wta_reset === 1'b0, "wta_reset released");
         win = pattern;
-        cycles(6);
-        check(valid === 1'b0, "valid low before e9");
+        cycles(short ? 4 : 6);
+        check(valid === 1'b0, "valid low before the output edge");
         cycles(1);
-        check(valid === 1'b1, "valid at e9");
+        check(valid === 1'b1, "valid at the output edge");
         check(no_winner === !single, $sformatf("no_winner for %b", pattern));
         if (single)
             check(index === expected, $sformatf("index %0d for %b", index, pattern));
@@ -72,12 +102,16 @@ module sequencer_tb;
         $timeformat(-9, 1, " ns", 0);
         rst_n = 1'b0;
         #1;
-        check(wta_reset === 1'b0 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
-              "outputs known during reset");
+        check(wta_reset === 1'b1 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0
+              && sleep === 1'b1 && ready === 1'b0 && boost === 1'b0,
+              "standby outputs during reset");
         cycles(2);
         rst_n = 1'b1;
         cycles(2);
-        check((^{wta_reset, index, valid, no_winner}) !== 1'bx, $sformatf("outputs known after reset: %b %b %b %b", wta_reset, index, valid, no_winner));
+        check((^{wta_reset, index, valid, no_winner, ready, sleep, boost}) !== 1'bx,
+              $sformatf("outputs known after reset: %b %b %b %b %b %b %b", wta_reset, index, valid, no_winner,
+                        ready, sleep, boost));
+        wake();
 
         // one winner each
         evaluate(4'b0001, 1'b1, 2'd0);
@@ -117,16 +151,35 @@ module sequencer_tb;
         cycles(3);
         check(valid === 1'b1, "falling strobe leaves the decision");
 
+        // fast sequence
+        evaluate(4'b0010, 1'b1, 2'd1, 1'b1);
+        evaluate(4'b0101, 1'b0, 2'd0, 1'b1);
+
+        // en low during an evaluation ends it in standby, with the gated clock stopped
+        win = 4'b0001;
+        pulse_strobe();
+        en = 1'b0;
+        cycles(3);
+        check(sleep === 1'b1 && valid === 1'b0 && wta_reset === 1'b1 && ready === 1'b0, "standby ends the evaluation");
+        cycles(1);
+        check(dut.gate.enable_latched === 1'b0 && dut.gated_clk === 1'b0, "gated clock stopped in standby");
+        pulse_strobe();
+        cycles(12);
+        check(valid === 1'b0 && sleep === 1'b1, "strobe ignored in standby");
+        wake();
+        evaluate(4'b1000, 1'b1, 2'd3);
+
         // asynchronous reset mid-evaluation
         pulse_strobe();
         cycles(3);
         rst_n = 1'b0;
         #1;
-        check(wta_reset === 1'b0 && valid === 1'b0, "reset clears an evaluation");
+        check(wta_reset === 1'b1 && valid === 1'b0 && sleep === 1'b1, "reset clears an evaluation");
         cycles(2);
         rst_n = 1'b1;
-        cycles(12);
+        wake();
         check(valid === 1'b0, "no decision after reset");
+        evaluate(4'b0100, 1'b1, 2'd2);
 
         $display("%0d passed, %0d failed", checks - failures, failures);
         $finish;
