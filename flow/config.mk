@@ -3,6 +3,9 @@ export DESIGN_NICKNAME = sequencer
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(DURVEK_ROOT)/rtl/sequencer.sv
+
+# the clock gate as the kit's integrated cell rather than a latch and an and gate
+export VERILOG_DEFINES = -D SKY130_CLOCK_GATE
 export SDC_FILE = $(DURVEK_ROOT)/flow/constraint.sdc
 
 # the flow unsets SDC_FILE before POST_CTS_TCL runs
@@ -15,8 +18,7 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.15
 
-# small clock buffers and no root buffer ladder, because the free-running part of the tree is what
-# standby pays for
+# small clock buffers and no root buffer ladder, because in standby the clock still reaches the gate
 export CTS_ARGS = -buf_list "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2" -root_buf sky130_fd_sc_hd__clkbuf_2 -repair_clock_nets
 
 # repair runs after the tree, once the SDC is read again with a propagated clock

@@ -17,19 +17,16 @@ set_input_delay -clock clk -min 0.0 [get_ports {strobe fast}]
 set_output_delay -clock clk -max [expr {0.3 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# the comparators settle during the evaluation and are captured five cycles after release by a
-# two-flop synchroniser, so their inputs only need a bound of one period and no hold check
+# The comparators settle during the evaluation and are captured 3.5 cycles (fast) or five cycles
+# after release by a two-flop synchroniser, so their inputs only need a bound of one period and no
+# hold check.
 set_input_delay -clock clk 0.0 [get_ports {win[*]}]
 set_max_delay -ignore_clock_latency $period -from [get_ports {win[*]}]
 set_false_path -hold -from [get_ports {win[*]}]
 
-# rst_n is asynchronous and is released while strobe is low, when every flop outside the synchroniser
-# loads its reset value again, so removal is not checked and recovery only gets a bound of one period
-set_input_delay -clock clk 0.0 [get_ports rst_n]
-set_max_delay -ignore_clock_latency $period -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
-
-# en only reaches its own two-flop synchroniser on the free-running clock
-set_input_delay -clock clk 0.0 [get_ports en]
-set_max_delay -ignore_clock_latency $period -from [get_ports en]
-set_false_path -hold -from [get_ports en]
+# en and rst_n are asynchronous. They reach the sleep and boost gates, the clock gate's own latch and
+# the asynchronous reset of the reset synchroniser, which releases the rest of the gated domain on its
+# own clock, so removal is not checked and the paths only get a bound of one period.
+set_input_delay -clock clk 0.0 [get_ports {en rst_n}]
+set_max_delay -ignore_clock_latency $period -from [get_ports {en rst_n}]
+set_false_path -hold -from [get_ports {en rst_n}]

@@ -10,30 +10,25 @@ if {$::env(POWER_MODE) eq "standby"} {
     set_power_activity -input_ports [get_ports {en fast strobe win[*]}] -activity 0 -duty 0
     set_power_activity -input_ports [get_ports rst_n] -activity 0 -duty 1
 
-    # This OpenSTA propagates the latch's constant low through the gate's AND, so the gated tree is
-    # already quiet. The check below fails the run if a later version counts it as a clock again.
-    set free {en_meta* en_sync* sleep* boost* gate.*}
+    # Every flop is behind the clock gate, so no register clock pin may toggle, while the gate's own
+    # clock pin must, or the activity did not propagate at all.
     set toggling 0
-    set stray 0
     foreach pin [all_registers -clock_pins] {
-        set density [lindex [get_property $pin activity] 0]
-        if {$density > 0.0} {
+        if {[lindex [get_property $pin activity] 0] > 0.0} {
+            puts "toggling in standby: [get_full_name $pin]"
             incr toggling
-            set cell [get_full_name [get_cells -of_objects $pin]]
-            set known 0
-            foreach pattern $free {
-                if {[string match $pattern $cell]} {
-                    set known 1
-                }
-            }
-            if {!$known} {
-                puts "toggling in standby: [get_full_name $pin]"
-                incr stray
-            }
         }
     }
+    set gates [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*"]
+    if {[llength $gates] != 1} {
+        puts "expected one clock gate, found [llength $gates]"
+        exit 1
+    }
+    set gate_clock [get_pins "[get_full_name $gates]/CLK"]
+    set gate_density [lindex [get_property $gate_clock activity] 0]
     puts "toggling_clock_pins = $toggling"
-    if {$stray > 0 || $toggling == 0} {
+    puts "gate_clock_density = $gate_density"
+    if {$toggling > 0 || !($gate_density > 0.0)} {
         puts "standby activity is wrong"
         exit 1
     }

@@ -69,21 +69,23 @@ for corner in slow fast; do
     echo "slack_${corner}_ns = $slack"
 done
 
-# supply current at the typical corner, standby and default activity
-typical=$lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-for mode in standby active; do
-    STA_ODB=$results/6_final.odb STA_SPEF=$results/6_final.spef STA_LIBERTY=$typical \
-        STA_SDC=$root/flow/constraint.sdc POWER_MODE=$mode POWER_REPORT=$work/power_$mode.rpt \
-        openroad -no_init -no_splash -exit "$root/flow/power.tcl" > "power_$mode.log" 2>&1 || {
-            tail -n 20 "power_$mode.log"
-            echo "power in $mode failed" >&2
+# supply current, standby at three Liberty corners and active at the typical one
+for run in standby:tt_025C_1v80:standby_logic_ua standby:ss_n40C_1v60:standby_logic_ss_ua \
+           standby:ff_100C_1v95:standby_logic_ff_ua active:tt_025C_1v80:active_logic_ua; do
+    IFS=: read -r mode corner figure <<< "$run"
+    STA_ODB=$results/6_final.odb STA_SPEF=$results/6_final.spef STA_LIBERTY=$lib/sky130_fd_sc_hd__$corner.lib \
+        STA_SDC=$root/flow/constraint.sdc POWER_MODE=$mode POWER_REPORT=$work/power_${mode}_$corner.rpt \
+        openroad -no_init -no_splash -exit "$root/flow/power.tcl" > "power_${mode}_$corner.log" 2>&1 || {
+            tail -n 20 "power_${mode}_$corner.log"
+            echo "power in $mode at $corner failed" >&2
             exit 1
         }
-    watts=$(sed -n 's/^total_power_w = \([0-9][0-9.eE+-]*\)$/\1/p' "power_$mode.log")
+    watts=$(sed -n 's/^total_power_w = \([0-9][0-9.eE+-]*\)$/\1/p' "power_${mode}_$corner.log")
     if [[ -z $watts ]]; then
-        tail -n 20 "power_$mode.log"
-        echo "no power in $mode" >&2
+        tail -n 20 "power_${mode}_$corner.log"
+        echo "no power in $mode at $corner" >&2
         exit 1
     fi
-    echo "${mode}_logic_ua = $(awk -v watts="$watts" 'BEGIN { printf "%.3f", watts / 1.8 * 1e6 }')"
+    volts=$(sed -n 's/.*_\([0-9]\)v\([0-9]*\)$/\1.\2/p' <<< "$corner")
+    echo "$figure = $(awk -v watts="$watts" -v volts="$volts" 'BEGIN { printf "%.3f", watts / volts * 1e6 }')"
 done

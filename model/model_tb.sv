@@ -14,7 +14,7 @@ module model_tb;
     real comparator_offset_ua [0:3];
     real row_ua [0:3];
     logic clk = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n;
     logic en = 1'b1;
     logic fast = 1'b0;
     logic strobe = 1'b0;
@@ -77,7 +77,9 @@ module model_tb;
         for (int k = 0; k < 16; k++)
             t[k] = 0.9;
 
-        // reset
+        // reset, asserted after time 0 so that the sequencer's flops see its falling edge
+        #1;
+        rst_n = 1'b0;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         wait (ready === 1'b1);

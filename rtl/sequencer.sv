@@ -30,59 +30,65 @@ module sequencer #(
     localparam int WAKE_LAST   = BOOST_CYCLES > WAKE_CYCLES ? BOOST_CYCLES : WAKE_CYCLES;
     localparam int WAKE_BITS   = $clog2(WAKE_LAST + 1);
 
-    // free-running domain
-    logic en_meta;
-    logic en_sync;
+    // Edge n is the n-th rising clk edge after en rises (or rst_n rises with en high). The reset
+    // synchroniser releases the domain at edge 2 and wake_count then holds n - 2, so ready and the
+    // wta_reset release come at edge WAKE_CYCLES and boost ends at edge BOOST_CYCLES.
+    localparam int READY_COUNT = WAKE_CYCLES - 3;
+    localparam int BOOST_COUNT = BOOST_CYCLES - 3;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            en_meta <= 1'b0;
-            en_sync <= 1'b0;
-            sleep   <= 1'b1;
-        end else begin
-            en_meta <= en;
-            en_sync <= en_meta;
-            sleep   <= !en_sync;
-        end
-    end
+    // standby
+    // sleep and boost are gates on the pins, so the analog part stops and starts the moment en moves
+    // and no flop has to run in standby to follow it
+    logic awake;
+    logic boost_done;
 
-    logic [WAKE_BITS-1:0] wake_count;
-
-    // boost rises on the edge where sleep falls, before the gated clock runs
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            boost <= 1'b0;
-        else if (!en_sync)
-            boost <= 1'b0;
-        else if (sleep)
-            boost <= 1'b1;
-        else if (wake_count == WAKE_BITS'(BOOST_CYCLES - 1))
-            boost <= 1'b0;
-    end
+    assign awake = en && rst_n;
+    assign sleep = !awake;
+    assign boost = awake && !boost_done;
 
     // clock gate
-    // sleep clears the gated domain asynchronously, since its clock has already stopped when sleep rises
+    // The gate's latch, open while clk is low, is the only element that samples en, so nothing else
+    // in the macro sees the clock in standby. A late en edge can give one runt pulse, which only
+    // meets the reset synchroniser or flops held in reset.
     logic gated_clk;
-    logic awake_n;
-
-    assign awake_n = !sleep;
 
     clock_gate gate (
         .clk       (clk),
-        .enable    (!sleep),
+        .enable    (awake),
         .gated_clk (gated_clk)
     );
 
+    // reset synchroniser
+    // awake clears the domain at once, because its clock is already stopping, and the release is
+    // synchronous to the gated clock so that no flop sees it near an edge
+    logic release_meta;
+    logic running;
+
+    always_ff @(posedge gated_clk or negedge awake) begin
+        if (!awake) begin
+            release_meta <= 1'b0;
+            running      <= 1'b0;
+        end else begin
+            release_meta <= 1'b1;
+            running      <= release_meta;
+        end
+    end
+
     // wake count
-    always_ff @(posedge gated_clk or negedge awake_n) begin
-        if (!awake_n) begin
+    logic [WAKE_BITS-1:0] wake_count;
+
+    always_ff @(posedge gated_clk or negedge running) begin
+        if (!running) begin
             wake_count <= '0;
             ready      <= 1'b0;
+            boost_done <= 1'b0;
         end else begin
             if (wake_count != WAKE_BITS'(WAKE_LAST))
                 wake_count <= wake_count + 1'b1;
-            if (wake_count == WAKE_BITS'(WAKE_CYCLES - 1))
+            if (wake_count == WAKE_BITS'(READY_COUNT))
                 ready <= 1'b1;
+            if (wake_count == WAKE_BITS'(BOOST_COUNT))
+                boost_done <= 1'b1;
         end
     end
 
@@ -92,6 +98,7 @@ module sequencer #(
     logic                  short_sequence;
     logic [COUNT_BITS-1:0] count;
     logic [3:0]            win_meta;
+    logic [3:0]            win_fall;
     logic [3:0]            win_sync;
     logic                  start;
     logic                  single;
@@ -106,14 +113,24 @@ module sequencer #(
     assign finish_count  = short_sequence ? COUNT_BITS'(FAST_FINISH) : COUNT_BITS'(FINISH);
 
     // comparator outputs are asynchronous to clk
-    always_ff @(posedge gated_clk or negedge awake_n) begin
-        if (!awake_n) begin
+    always_ff @(posedge gated_clk or negedge running) begin
+        if (!running) begin
             win_meta <= '0;
             win_sync <= '0;
         end else begin
             win_meta <= win;
-            win_sync <= win_meta;
+            win_sync <= short_sequence ? win_fall : win_meta;
         end
+    end
+
+    // The fast sequence samples win on the falling edge half a cycle before win_meta would, which
+    // gives the winner-take-all 3.5 cycles after release. The settled lines leave only half a cycle
+    // of resolution to win_sync, a path the flow times as such.
+    always_ff @(negedge gated_clk or negedge running) begin
+        if (!running)
+            win_fall <= '0;
+        else
+            win_fall <= win;
     end
 
     always_comb begin
@@ -128,8 +145,8 @@ module sequencer #(
         endcase
     end
 
-    always_ff @(posedge gated_clk or negedge awake_n) begin
-        if (!awake_n) begin
+    always_ff @(posedge gated_clk or negedge running) begin
+        if (!running) begin
             strobe_seen    <= 1'b0;
             busy           <= 1'b0;
             short_sequence <= 1'b0;
@@ -159,7 +176,7 @@ module sequencer #(
                     valid     <= 1'b1;
                     no_winner <= !single;
                 end
-            end else if (wake_count == WAKE_BITS'(WAKE_CYCLES - 1)) begin
+            end else if (wake_count == WAKE_BITS'(READY_COUNT)) begin
                 wta_reset <= 1'b0;
             end
         end
@@ -168,13 +185,21 @@ module sequencer #(
 endmodule
 
 
-// the latch is open while clk is low, so enable can only change the gated clock between its pulses
+// The flow maps the gate onto the kit's integrated clock-gate cell, whose enable setup and hold
+// against clk come from its Liberty arcs.
 module clock_gate (
     input  logic clk,
     input  logic enable,
     output logic gated_clk
 );
 
+`ifdef SKY130_CLOCK_GATE
+    sky130_fd_sc_hd__dlclkp_1 cell (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (gated_clk)
+    );
+`else
     logic enable_latched;
 
     always_latch
@@ -182,5 +207,6 @@ module clock_gate (
             enable_latched = enable;
 
     assign gated_clk = clk && enable_latched;
+`endif
 
 endmodule

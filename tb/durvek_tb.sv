@@ -23,7 +23,7 @@ module durvek_tb;
     real        comparator_offset_ua [0:3];
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       en = 1'b0;
+    logic       en = 1'bx;
     logic       fast = 1'b0;
     logic       strobe = 1'b0;
     logic [1:0] index;
@@ -272,7 +272,7 @@ module durvek_tb;
         pulses = reset_pulses;
         fast = short;
         launch(sample_edge);
-        capture_edge = sample_edge + (output_edge - 2) * PERIOD_NS;
+        capture_edge = sample_edge + (output_edge - 2) * PERIOD_NS + (short ? PERIOD_NS / 2.0 : 0.0);
 
         check(wta_reset === 1'b1, {label, ": wta_reset rises at the sampling edge"});
         check(valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
@@ -289,6 +289,9 @@ module durvek_tb;
         check(capture_edge - reset_fall > decision_delay_ns,
               $sformatf("%s: capture %.1f ns after release, decision delay %.1f ns", label,
                         capture_edge - reset_fall, decision_delay_ns));
+        check(capture_edge - reset_fall > (short ? 3.5 : EVAL_CYCLES) * PERIOD_NS - 0.01
+              && capture_edge - reset_fall < (short ? 3.5 : EVAL_CYCLES) * PERIOD_NS + 0.01,
+              $sformatf("%s: capture edge %.1f ns after release", label, capture_edge - reset_fall));
         repeat (output_edge - reset_cycles - 1) begin
             next_edge();
             check(valid === 1'b0, {label, ": valid low before the output edge"});
@@ -318,27 +321,32 @@ module durvek_tb;
         evaluate_sequence(expected, label, 1'b0);
     endtask
 
-    // en raised and held; sleep, boost and ready follow on exact edges of the free-running clock
+    // first rising clk edge after a time
+    function automatic realtime edge_after(input realtime moment);
+        return PERIOD_NS / 2.0 + PERIOD_NS * ($floor((moment - PERIOD_NS / 2.0) / PERIOD_NS) + 1.0);
+    endfunction
+
+    // en raised and held; sleep and boost follow at once, boost falls on edge BOOST_CYCLES and ready
+    // rises on edge WAKE_CYCLES, counting the first rising clk edge after en (or rst_n) as edge 1
     task automatic wake(input string label);
         realtime raised;
+        realtime first_edge;
         raised = en === 1'b1 && en_rise < reset_release ? reset_release : $realtime;
         if (en === 1'b1 && en_rise > reset_release)
             raised = en_rise;
         en = 1'b1;
+        first_edge = edge_after(raised);
         wait (ready === 1'b1);
         next_edge();
-        check(sleep_fall > raised && sleep_fall - raised < 3 * PERIOD_NS + 0.01
-              && sleep_fall - raised > 2 * PERIOD_NS,
-              $sformatf("%s: sleep falls %.1f ns after en, through the synchroniser", label, sleep_fall - raised));
-        check(ready_rise - sleep_fall > WAKE_CYCLES * PERIOD_NS - 0.01
-              && ready_rise - sleep_fall < WAKE_CYCLES * PERIOD_NS + 0.01,
-              $sformatf("%s: ready %.1f ns after sleep falls, %0d cycles expected", label,
-                        ready_rise - sleep_fall, WAKE_CYCLES));
-        check(boost_rise - sleep_fall > -0.01 && boost_rise - sleep_fall < 0.01,
-              $sformatf("%s: boost rises %.1f ns after sleep falls", label, boost_rise - sleep_fall));
-        check(boost_fall - boost_rise > BOOST_CYCLES * PERIOD_NS - 0.01
-              && boost_fall - boost_rise < BOOST_CYCLES * PERIOD_NS + 0.01,
-              $sformatf("%s: boost high for %.1f ns, %0d cycles expected", label, boost_fall - boost_rise,
+        check(sleep_fall == raised, $sformatf("%s: sleep falls %.1f ns after en", label, sleep_fall - raised));
+        check(boost_rise == raised, $sformatf("%s: boost rises %.1f ns after en", label, boost_rise - raised));
+        check(ready_rise - first_edge > (WAKE_CYCLES - 1) * PERIOD_NS - 0.01
+              && ready_rise - first_edge < (WAKE_CYCLES - 1) * PERIOD_NS + 0.01,
+              $sformatf("%s: ready %.1f ns after en, on edge %0d expected", label, ready_rise - raised,
+                        WAKE_CYCLES));
+        check(boost_fall - first_edge > (BOOST_CYCLES - 1) * PERIOD_NS - 0.01
+              && boost_fall - first_edge < (BOOST_CYCLES - 1) * PERIOD_NS + 0.01,
+              $sformatf("%s: boost falls %.1f ns after en, on edge %0d expected", label, boost_fall - raised,
                         BOOST_CYCLES));
         check(woken_rise - sleep_fall > wake_ns - 0.01 && woken_rise - sleep_fall < wake_ns + 0.01,
               $sformatf("%s: model awake %.1f ns after sleep falls, wake_ns %.1f", label,
@@ -349,18 +357,19 @@ module durvek_tb;
               $sformatf("%s: idle after ready, wta_reset %b valid %b boost %b", label, wta_reset, valid, boost));
     endtask
 
-    // en lowered; sleep follows through the synchroniser and the gated clock stops
+    // en lowered; sleep rises and the outputs take their standby values at once, then the gated clock
+    // stays stopped
     task automatic stand_by(input int count, input string label);
         realtime lowered;
         int edges;
-        bit was_awake;
-        was_awake = sleep === 1'b0;
         en = 1'b0;
         lowered = $realtime;
+        #0.1;
+        check(sleep === 1'b1 && sleep_rise <= lowered && boost === 1'b0 && ready === 1'b0 && valid === 1'b0
+              && wta_reset === 1'b1 && index === 2'd0 && no_winner === 1'b0,
+              $sformatf("%s: standby outputs as en falls, sleep %b boost %b ready %b valid %b", label, sleep,
+                        boost, ready, valid));
         idle(3);
-        if (was_awake)
-            check(sleep_rise - lowered > 2 * PERIOD_NS && sleep_rise - lowered < 3 * PERIOD_NS + 0.01,
-                  $sformatf("%s: sleep rises %.1f ns after en falls", label, sleep_rise - lowered));
         check(sleep === 1'b1, {label, ": sleep high"});
         next_edge();
         edges = gated_edges;
@@ -403,10 +412,12 @@ module durvek_tb;
         clear_offsets();
         apply_rows(4'b0001);
 
-        // power-up reset, asserted after time 0 so that its falling edge is seen
+        // power-up reset, asserted after time 0 with en unknown so that the falling edge of the gated
+        // domain's reset is seen
         #1;
         rst_n = 1'b0;
         #1;
+        en = 1'b0;
         check(wta_reset === 1'b1 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0
               && ready === 1'b0 && sleep === 1'b1 && boost === 1'b0,
               "standby outputs during reset");
@@ -648,7 +659,7 @@ module durvek_tb;
         wake("wake after en toggled while busy");
         evaluate(3, "first strobe after en toggled while busy");
 
-        // en low between two edges is never sampled
+        // en low between two edges is taken at once and ends the evaluation
         apply_rows(4'b0010);
         pulses = reset_pulses;
         launch(sample_edge);
@@ -656,10 +667,17 @@ module durvek_tb;
         #3;
         en = 1'b0;
         #5;
+        check(sleep === 1'b1 && valid === 1'b0 && wta_reset === 1'b1 && ready === 1'b0,
+              "en glitch between edges: standby at once");
         en = 1'b1;
+        #0.1;
+        check(sleep === 1'b0 && boost === 1'b1, "en glitch between edges: the wake starts as en rises");
         idle(8);
-        check(sleep_rise < sample_edge && valid === 1'b1 && index === 2'd1,
-              "en glitch between edges: the evaluation completes");
+        check(sleep_rise > sample_edge && valid === 1'b0 && valid_rise < sample_edge,
+              "en glitch between edges: no decision");
+        wake("wake after an en glitch");
+        apply_rows(4'b0010);
+        evaluate(1, "first strobe after an en glitch");
 
         // strobes before ready are ignored, including one still high when ready rises
         apply_rows(4'b0100);

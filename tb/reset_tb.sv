@@ -10,7 +10,7 @@ module reset_tb;
     real        row_offset_ua [0:3];
     real        comparator_offset_ua [0:3];
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic       en = 1'bx;
     logic       fast = 1'bx;
     logic       strobe = 1'bx;
@@ -98,7 +98,10 @@ module reset_tb;
         end
         scramble(1'b1);
 
-        // reset held from time 0 with the clock running
+        // reset asserted just after time 0, so that the simulator sees its falling edge, and held with
+        // the clock running
+        #1;
+        rst_n = 1'b0;
         repeat (3) begin
             @(posedge clk);
             #2;

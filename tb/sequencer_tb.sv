@@ -4,7 +4,7 @@ module sequencer_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       en = 1'b1;
+    logic       en = 1'bx;
     logic       fast = 1'b0;
     logic       strobe = 1'b0;
     logic [3:0] win = 4'b0000;
@@ -48,24 +48,34 @@ module sequencer_tb;
         strobe = 1'b0;
     endtask
 
-    // counts sleep falling as cycle 0; boost over cycles 0 to 24, ready from cycle 45
+    // rising clk edges since sleep last fell
+    int wake_edges = 0;
+
+    always @(negedge sleep) wake_edges = 0;
+    always @(posedge clk) wake_edges++;
+
+    // sleep falls with en (or rst_n), boost falls at the 25th edge after it and ready rises at the 45th
     task automatic wake();
-        int count;
         en = 1'b1;
-        if (sleep !== 1'b1)
-            check(1'b0, "wake starts in standby");
-        wait (sleep === 1'b0);
-        count = 0;
+        #0.1;
+        check(sleep === 1'b0, "sleep low as soon as en and rst_n are high");
         while (ready !== 1'b1) begin
-            check(boost === (count < 25), $sformatf("boost %b at wake cycle %0d", boost, count));
+            check(boost === (wake_edges < 25), $sformatf("boost %b at wake edge %0d", boost, wake_edges));
             check(wta_reset === 1'b1 && valid === 1'b0, "wta_reset held and valid low while waking");
             @(posedge clk);
             #1;
-            count++;
         end
-        check(count == 45, $sformatf("ready %0d cycles after sleep falls", count));
+        check(wake_edges == 45, $sformatf("ready at wake edge %0d", wake_edges));
         check(wta_reset === 1'b0 && boost === 1'b0, "idle once ready");
         #1;
+    endtask
+
+    // en lowered; standby is immediate and the gated clock stops
+    task automatic stand_by();
+        en = 1'b0;
+        #0.1;
+        check(sleep === 1'b1 && boost === 1'b0 && ready === 1'b0 && valid === 1'b0 && wta_reset === 1'b1
+              && index === 2'd0 && no_winner === 1'b0, "standby outputs as soon as en falls");
     endtask
 
     // strobe sampled at e0; wta_reset over e0 to e2 (e1 when fast); win captured at e7 (e4);
@@ -100,14 +110,18 @@ module sequencer_tb;
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
+        // pins unknown until the power-up reset, whose falling edge the model's flops need to see
+        #1;
         rst_n = 1'b0;
         #1;
         check(wta_reset === 1'b1 && valid === 1'b0 && no_winner === 1'b0 && index === 2'd0
               && sleep === 1'b1 && ready === 1'b0 && boost === 1'b0,
               "standby outputs during reset");
+        en = 1'b0;
         cycles(2);
         rst_n = 1'b1;
         cycles(2);
+        check(sleep === 1'b1 && ready === 1'b0 && wta_reset === 1'b1, "standby after reset with en low");
         check((^{wta_reset, index, valid, no_winner, ready, sleep, boost}) !== 1'bx,
               $sformatf("outputs known after reset: %b %b %b %b %b %b %b", wta_reset, index, valid, no_winner,
                         ready, sleep, boost));
@@ -155,10 +169,28 @@ module sequencer_tb;
         evaluate(4'b0010, 1'b1, 2'd1, 1'b1);
         evaluate(4'b0101, 1'b0, 2'd0, 1'b1);
 
-        // en low during an evaluation ends it in standby, with the gated clock stopped
+        // the fast sequence samples win on the falling edge 3.5 cycles after release
+        fast = 1'b1;
         win = 4'b0001;
         pulse_strobe();
-        en = 1'b0;
+        fast = 1'b0;
+        cycles(1);
+        check(wta_reset === 1'b0, "fast release at e1");
+        cycles(3);
+        win = 4'b0100;
+        @(negedge clk);
+        #2;
+        win = 4'b1000;
+        cycles(1);
+        check(valid === 1'b0, "fast: valid low at e5");
+        cycles(1);
+        check(valid === 1'b1 && index === 2'd2 && no_winner === 1'b0,
+              $sformatf("fast: win at the falling edge after e4 decides, index %0d", index));
+
+        // en low during an evaluation ends it in standby at once, with the gated clock stopped
+        win = 4'b0001;
+        pulse_strobe();
+        stand_by();
         cycles(3);
         check(sleep === 1'b1 && valid === 1'b0 && wta_reset === 1'b1 && ready === 1'b0, "standby ends the evaluation");
         cycles(1);
