@@ -369,3 +369,67 @@ Dead band search bracket in the wrong unit
    The first bisection of wta_deadband started at 0.4 uA, 2% of IB, where
    0.4% was meant, so every gap tried decided and the run stopped on its
    own check. The bracket is now 0.04 to 1.2 uA, 0.2 to 6% of IB.
+
+Standby and wake
+----------------
+
+Standby current read while the lines still decayed
+   The first standby figure was averaged 300 to 400 ns after sleep rose,
+   while vbp's 26 pF was still being pulled to vdd. It read 1.14 uA at tt
+   and 2.50 uA at ff_hot, most of it decay. A deck with one supply a
+   block showed the cells and the core still moving. The standby bench
+   now averages from 5 to 10 us, where tt reads 0.04 uA.
+
+Boost replicas switched onto vbp
+   A boost branch of eight tail replicas, joined to vbp through
+   transmission gates for 1 us, doubled the core to 42,600 um2 and still
+   left the cell tails 0.6 to 3.5% off 1 us after the wake. Charge from
+   the gates and the switched sinks kicked vbp and vbn by up to 4% as
+   boost fell, and the 5 uA replica then took 0.6 us a time constant to
+   recover. The tail replica is now eight permanent units in parallel, so
+   the line settles with eight times the gm and nothing switches on it.
+   Supply current rose by 35 uA.
+
+Cascodes opened last
+   vbnc is made from vbpk, which is made from vbn, so the cell cascodes
+   opened about 500 ns into the wake. A small pfet lifts vbnc while boost
+   is high.
+
+Standby leakage at ff_hot
+   The residual 1.5 uA at ff_hot is leakage of the winner-take-all's lvt
+   m8 copies (0.19 uA each at zero gate voltage and full drain voltage)
+   and the comparator mirrors. Letting the row bus float and lifting vc
+   moved it by 20 nA, so both were reverted.
+
+Sequencer clocks in standby
+   A two-flop synchroniser of en, sleep and boost flops on the free clock,
+   and a clock tree built with the stock buffers, drew 50 uA at 50 MHz by
+   the flow's power report, and 17 uA with small clock buffers. Four
+   flops clocked at 50 MHz alone exceed 2 uA. sleep now follows en
+   through gates, the clock gate's own latch samples en, and the gated
+   domain is held in reset while en is low.
+
+Fast window too short for crowded vectors
+   With the fast sequence's window at 60 and then 70 ns, a crowded vector
+   at ff_hot went undecided on one of four mismatch samples: its
+   comparator rose 73 ns after release (decision_mismatch, ripple on).
+   The fast sequence now samples 80 ns after release and takes the
+   second synchroniser stage on the falling edge, so strobe to valid
+   stays six cycles after the start edge.
+
+Row amplifier
+-------------
+
+Short m1 for bus capacitance
+   m1 at w=24 and then w=14 with l=0.15 cut the row bus capacitance and
+   raised the loop margin to 80 deg, but lowered the bus 38 mV at ff_hot
+   (row current 1.5% low) and raised row_amp_offset to 0.45% of IB at
+   ss_cold. m1 stays w=40 l=0.5, and node a's MIM went from 14 to 18 um
+   a side (0.65 pF) for 72.7 deg at ff_hot.
+
+Row settling set by the load on vbn
+   Row settling stays 46 to 49 ns whatever the row's own sizes. With the
+   winner-take-all and comparators on an ideal vbn of their own the row
+   settles in under 20 ns at ss_cold. On the shared line their switching
+   lifts vbn 1.2 to 1.9 mV for about 40 ns, and the m3 sinks follow it by
+   0.25 to 0.3 uA against a 0.16 uA band.

@@ -42,6 +42,12 @@ COMPARATOR_TOP_UA = 8.0
 COMPARATOR_STEP_UA = 0.05
 RELEASE_NS = 30.0
 DELAY_STOP_NS = 150.0
+# wake as the sequencer drives it: sleep falls with en and boost rises with it for 23 cycles
+SLEEP_FALL_NS = 20.0
+BOOST_DELAY_NS = 0.0
+BOOST_NS = 460.0
+WAKE_STOP_NS = 2000.0
+WAKE_BAND = 0.005
 
 VECTOR_SETS = {"4pct": ROOT / "tests" / "cases" / "vectors_4pct.csv",
                "1p5pct": ROOT / "tests" / "cases" / "vectors_1p5pct.csv"}
@@ -53,7 +59,7 @@ PARAMETER_NAMES = [
     "law_b0", "law_b1", "law_b2", "law_b3", "law_acc",
     "row_intercept_ua", "row_gain", "row_supply_ua_per_v", "vdd_fit",
     "wta_tail_ua", "wta_width_ua", "comparator_trip_ua", "comparator_offset_ua_nominal",
-    "decision_delay_ns",
+    "decision_delay_ns", "standby_ua", "wake_ns",
 ]
 
 
@@ -324,7 +330,7 @@ def law_deck(corner):
     levels = law_levels()
     body = [
         "* the core holds the row buses and biases the cell",
-        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core",
+        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core",
     ] + grounded_reset() + wta_load() + [
         "* cell under test on row 0",
         f"vx x 0 {levels[0]}",
@@ -343,7 +349,7 @@ def law_deck(corner):
 
 def divider_deck(corner):
     body = [
-        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core",
+        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core",
     ] + grounded_reset() + wta_load() + [
         "* one pin source through 1 kOhm and 1 pF to an x divider and a t divider",
         "* The ratio is taken from the source, so it counts the 1 kOhm and the model's pins are bench sources.",
@@ -370,7 +376,7 @@ def divider_deck(corner):
 
 def row_deck(corner):
     body = [
-        "xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core",
+        "xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core",
         "",
         "* row 0 with its four cells on at x = t and a bench current on top",
         "* Cells with their tails off would drain the bus through the pair at ff and 105 C, so they stay on",
@@ -397,7 +403,7 @@ def row_deck(corner):
 def row_feeds(currents):
     """Bench currents into the row buses of a core with no cells. The core holds each bus, so the
     sources need no resistor beside them, which would add its own current."""
-    lines = ["xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core"]
+    lines = ["xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core"]
     for row, current in enumerate(currents):
         lines.append(f"iin{row} vdd in{row} {current:.6g}u")
     return lines
@@ -445,6 +451,41 @@ def delay_deck(corner, intercept_ua, gain):
     return deck(corner, f"model decision delay at {corner.name}", body, control, standard_cells=True)
 
 
+def wake_deck(corner):
+    boost_rise = SLEEP_FALL_NS + BOOST_DELAY_NS
+    boost_fall = boost_rise + BOOST_NS
+    pins = [f"x{j}" for j in range(FEATURES)] + [f"t{i}{j}" for i in range(ROWS) for j in range(FEATURES)]
+    body = [
+        f".include {ROOT}/spice/durvek_analog.spice",
+        "* the macro on its own supply, so that the reference source is not counted",
+        "vanalog vdda 0 {vdd}",
+        "xdut vdda 0 iref " + " ".join(pins) + " wta_reset sleep boost win0 win1 win2 win3 durvek_analog",
+    ] + [f"v{pin} {pin} 0 0.9" for pin in pins] + [
+        "vreset wta_reset 0 {vdd}",
+        f"vsleep sleep 0 pwl(0 {{vdd}} {SLEEP_FALL_NS}n {{vdd}} {SLEEP_FALL_NS + 0.3}n 0)",
+        f"vboost boost 0 pwl(0 0 {boost_rise}n 0 {boost_rise + 0.3}n {{vdd}} "
+        f"{boost_fall}n {{vdd}} {boost_fall + 0.3}n 0)",
+        "* probes, off-macro copies of the devices each bias line feeds",
+        "bvbp probe_vbp 0 v=v(xdut.vbp)",
+        "bvbpc probe_vbpc 0 v=v(xdut.vbpc)",
+        "bvbn probe_vbn 0 v=v(xdut.vbn)",
+        "vtail probe_tail_drain 0 1.1",
+        "xtail probe_tail_source probe_vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=6 "
+        "ad=7.92 as=7.92 pd=49.32 ps=49.32",
+        "xcascode probe_tail_drain probe_vbpc probe_tail_source vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 "
+        "ad=3.12 as=3.12 pd=17.56 ps=17.56",
+        "vsink probe_sink_drain 0 0.35",
+        "xsink probe_sink_drain probe_vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+    ]
+    control = ["save i(vanalog) i(vtail) i(vsink)",
+               f"tran 0.5n {WAKE_STOP_NS}n 0 2n",
+               "let supply_ua = -1e6 * i(vanalog)",
+               "let tail_ua = 1e6 * i(vtail)",
+               "let sink_ua = -1e6 * i(vsink)",
+               "wrdata wake.txt supply_ua tail_ua sink_ua"]
+    return deck(corner, f"model standby and wake at {corner.name}", body, control)
+
+
 def vector_deck(corner, vectors):
     body = []
     for j in range(FEATURES):
@@ -455,7 +496,7 @@ def vector_deck(corner, vectors):
             body += [f"vt{i}{j} ts{i}{j} 0 0.9", f"rt{i}{j} ts{i}{j} t{i}{j} 1k", f"ct{i}{j} t{i}{j} 0 1p",
                      f"xdivt{i}{j} t{i}{j} td{i}{j} vdd 0 divider fanout=1",
                      f"xcell{i}{j} xd{j} td{i}{j} row{i} vbp vbpc vdd 0 dcell"]
-    body += ["xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd 0 vdd vdd 0 core"]
+    body += ["xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core"]
     body += grounded_reset() + wta_load()
     control = []
     for number, vector in enumerate(vectors):
@@ -630,6 +671,25 @@ def extract(corner):
     write_csv(folder / "delay.csv", ["time_ns", "reset_v"] + [f"win{row}_v" for row in range(ROWS)],
               np.column_stack([1e9 * sweep["time"], sweep["reset_v"]]
                               + [sweep[f"win{row}_v"] for row in range(ROWS)])[::step])
+
+    # standby current from the operating point with sleep high, wake from there
+    run_ngspice(folder, "wake", wake_deck(corner))
+    sweep = read_sweep(folder / "wake.txt", ["time", "supply_ua", "tail_ua", "sink_ua"])
+    values["standby_ua"] = sweep["supply_ua"][0]
+    late = sweep["time"] > 1e-9 * (WAKE_STOP_NS - 200.0)
+    last_out = SLEEP_FALL_NS * 1e-9
+    for name in ("tail_ua", "sink_ua"):
+        final = sweep[name][-1]
+        if final <= 0 or np.max(np.abs(sweep[name][late] / final - 1)) > WAKE_BAND / 10:
+            raise ExtractError(f"wake: {name} still moves at the end of the run")
+        outside = np.abs(sweep[name] / final - 1) > WAKE_BAND
+        if np.any(outside):
+            last_out = max(last_out, sweep["time"][np.nonzero(outside)[0][-1]])
+    values["wake_ns"] = 1e9 * last_out - SLEEP_FALL_NS
+    step = max(1, len(sweep["time"]) // 400)
+    write_csv(folder / "wake.csv", ["time_ns", "supply_ua", "tail_ua", "sink_ua"],
+              np.column_stack([1e9 * sweep["time"], sweep["supply_ua"], sweep["tail_ua"],
+                               sweep["sink_ua"]])[::step])
 
     print(f"divider ratio, worst residual {1e6 * divider_error:.3g} uV")
 

@@ -5,8 +5,8 @@ module sequencer #(
     parameter int EVAL_CYCLES       = 5,
     parameter int FAST_RESET_CYCLES = 1,
     parameter int FAST_EVAL_CYCLES  = 3,
-    parameter int BOOST_CYCLES      = 25,
-    parameter int WAKE_CYCLES       = 45
+    parameter int BOOST_CYCLES      = 23,
+    parameter int WAKE_CYCLES       = 48
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -100,6 +100,7 @@ module sequencer #(
     logic [3:0]            win_meta;
     logic [3:0]            win_fall;
     logic [3:0]            win_sync;
+    logic [3:0]            settled;
     logic                  start;
     logic                  single;
     logic [1:0]            encoded;
@@ -119,24 +120,26 @@ module sequencer #(
             win_sync <= '0;
         end else begin
             win_meta <= win;
-            win_sync <= short_sequence ? win_fall : win_meta;
+            win_sync <= win_meta;
         end
     end
 
-    // The fast sequence samples win on the falling edge half a cycle before win_meta would, which
-    // gives the winner-take-all 3.5 cycles after release. The settled lines leave only half a cycle
-    // of resolution to win_sync, a path the flow times as such.
+    // The fast sequence takes its second stage on the falling edge after win_meta, so the
+    // winner-take-all gets four cycles after release and win_meta still half a cycle to resolve,
+    // a path the flow times as such.
     always_ff @(negedge gated_clk or negedge running) begin
         if (!running)
             win_fall <= '0;
         else
-            win_fall <= win;
+            win_fall <= win_meta;
     end
+
+    assign settled = short_sequence ? win_fall : win_sync;
 
     always_comb begin
         single  = 1'b0;
         encoded = 2'd0;
-        case (win_sync)
+        case (settled)
             4'b0001: begin single = 1'b1; encoded = 2'd0; end
             4'b0010: begin single = 1'b1; encoded = 2'd1; end
             4'b0100: begin single = 1'b1; encoded = 2'd2; end

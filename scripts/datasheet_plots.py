@@ -28,6 +28,10 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:red", "ff_hot": "tab:orange"}
 TEMPLATE_PINS_V = [0.6, 0.9, 1.2]
 GAP_RECORD = DOC / "model_records_gap.csv"
 CLASSIFY_WAVES = Path("spec") / "classify" / "tt_ripple_0" / "classify_waves"
+FAST_WAVES = Path("spec") / "classify_fast" / "tt_ripple_1" / "classify_waves"
+NORMAL_RIPPLE_WAVES = Path("spec") / "classify" / "tt_ripple_1" / "classify_waves"
+TIMING_TRACES = ["clk", "strobe", "win0", "win1", "win2", "win3", "valid", "index0", "index1"]
+TIMING_SPAN_NS = 240.0
 TRACES = ["strobe", "win0", "win1", "win2", "win3", "valid", "index0", "index1", "no_winner"]
 
 
@@ -123,6 +127,47 @@ def classify_waveform(path, run):
     save(figure, path, f"classify run {waves_path}")
 
 
+def first_strobe_ns(waves):
+    times, values = waves["strobe"]
+    threshold = max(waves["clk"][1]) / 2
+    for time, value in zip(times, values):
+        if value > threshold:
+            return time * 1e9
+    raise PlotError("no strobe in the waveforms")
+
+
+def modes_timing(path, run):
+    figure, panels = plt.subplots(2, 1, figsize=(6.0, 6.0), sharex=True)
+    sources = []
+    for axes, (title, relative) in zip(panels, [("normal sequence", NORMAL_RIPPLE_WAVES),
+                                                ("fast sequence", FAST_WAVES)]):
+        waves_path = Path(run) / relative
+        try:
+            waves = read_wrdata(waves_path, NAMES)
+        except WaveError as error:
+            raise PlotError(str(error))
+        sources.append(str(waves_path))
+        start = first_strobe_ns(waves) - 20.0
+        supply = max(waves["clk"][1])
+        for number, name in enumerate(TIMING_TRACES):
+            times = np.array(waves[name][0]) * 1e9 - start
+            keep = (times >= 0) & (times <= TIMING_SPAN_NS)
+            level = len(TIMING_TRACES) - 1 - number
+            axes.plot(times[keep], level * 1.3 + np.array(waves[name][1])[keep] / supply,
+                      linewidth=0.9, color="tab:blue" if name.startswith("win") else "black")
+        axes.set_yticks([1.3 * (len(TIMING_TRACES) - 1 - number) + 0.5
+                         for number in range(len(TIMING_TRACES))])
+        axes.set_yticklabels(TIMING_TRACES, fontsize=8)
+        axes.set_title(f"{title}, first vector", fontsize=10)
+        axes.grid(True, axis="x", alpha=0.3)
+    panels[-1].set_xlabel("time from 20 ns before the strobe (ns)")
+    panels[-1].set_xlim(0, TIMING_SPAN_NS)
+    figure.suptitle("classify and classify_fast at tt with ripple
+(extracted core, cells and "
+                    "winner-take-all; dividers and comparators schematic)", fontsize=10)
+    save(figure, path, "classify runs " + ", ".join(sources))
+
+
 def decision_gap(path, record=GAP_RECORD):
     columns, rows = read_columns(record, ["gap_pct_ib", "vectors", "right", "samples", "samples_right"])
     figure, axes = plt.subplots(figsize=SIZE)
@@ -156,7 +201,8 @@ def main(argv=None):
     parser.add_argument("--model-run", type=Path, action="append", default=[],
                         help="further run folders to search for the model bench's row sweeps")
     parser.add_argument("--only", action="append", choices=["distance_law", "row_transfer",
-                                                          "classify_waveform", "decision_gap"])
+                                                          "classify_waveform", "modes_timing",
+                                                          "decision_gap"])
     parser.add_argument("--gap-record", type=Path, default=GAP_RECORD)
     parser.add_argument("--out", type=Path, default=DOC)
     args = parser.parse_args(argv)
@@ -164,6 +210,7 @@ def main(argv=None):
         "distance_law": lambda path: distance_law(path),
         "row_transfer": lambda path: row_transfer(path, [args.run] + args.model_run),
         "classify_waveform": lambda path: classify_waveform(path, args.run),
+        "modes_timing": lambda path: modes_timing(path, args.run),
         "decision_gap": lambda path: decision_gap(path, args.gap_record),
     }
     failed = []

@@ -60,13 +60,13 @@ def wake_cycles(path=SEQUENCER):
 
 
 def first_strobe(wake=None):
-    """First strobe 12 ns past a clock edge, at least three cycles after ready.
+    """First strobe 12 ns past the clock edge that follows ready.
 
-    ready rises WAKE_CYCLES after sleep falls, which is at most four edges
-    after the reset release while en is high from the start.
+    ready rises on the WAKE_CYCLES-th rising edge after the reset release,
+    while en is high from the start.
     """
     wake = wake_cycles() if wake is None else wake
-    return 152.0 + CLOCK_PERIOD_NS * wake
+    return 52.0 + CLOCK_PERIOD_NS * wake
 
 
 def strobe_times(count, period=VECTOR_PERIOD_NS, start=None):

@@ -12,18 +12,16 @@ from make_stimuli import (CLOCK_DELAY_NS, CLOCK_PERIOD_NS, EDGE_NS, FEATURES,  #
                           RESET_RELEASE_NS, STROBE_WIDTH_NS, TEMPLATES, driven_input,
                           read_vectors, wake_cycles)
 
-EN_RISE_NS = 200.0
-# en reaches sleep through three flops; one more cycle of slack before the strobe
-SLEEP_EDGES = 4
+EN_RISE_NS = 600.0
 VALID_NS = 200.0
 TAIL_NS = 300.0
 
 
 def strobe_time(wake, en_rise=EN_RISE_NS):
-    """12 ns past the first clock edge that follows ready with a cycle to spare."""
+    """12 ns past the first clock edge after ready, which rises on the wake-th edge after en."""
     edges_before = int((en_rise - CLOCK_DELAY_NS) // CLOCK_PERIOD_NS) + 1
-    last_edge = CLOCK_DELAY_NS + (edges_before + SLEEP_EDGES + wake) * CLOCK_PERIOD_NS
-    return last_edge + 2.0
+    ready_edge = CLOCK_DELAY_NS + (edges_before + wake - 1) * CLOCK_PERIOD_NS
+    return ready_edge + CLOCK_PERIOD_NS + 2.0
 
 
 def selected(values, form="{:.4f}"):

@@ -13,8 +13,8 @@ module durvek_tb;
     localparam int EVAL_CYCLES = 5;
     localparam int FAST_RESET_CYCLES = 1;
     localparam int FAST_EVAL_CYCLES = 3;
-    localparam int BOOST_CYCLES = 25;
-    localparam int WAKE_CYCLES = 45;
+    localparam int BOOST_CYCLES = 23;
+    localparam int WAKE_CYCLES = 48;
 
     real        vdd = 1.8;
     real        x [0:3];
@@ -272,7 +272,7 @@ module durvek_tb;
         pulses = reset_pulses;
         fast = short;
         launch(sample_edge);
-        capture_edge = sample_edge + (output_edge - 2) * PERIOD_NS + (short ? PERIOD_NS / 2.0 : 0.0);
+        capture_edge = sample_edge + (output_edge - (short ? 1 : 2)) * PERIOD_NS;
 
         check(wta_reset === 1'b1, {label, ": wta_reset rises at the sampling edge"});
         check(valid === 1'b0 && no_winner === 1'b0 && index === 2'd0,
@@ -289,8 +289,8 @@ module durvek_tb;
         check(capture_edge - reset_fall > decision_delay_ns,
               $sformatf("%s: capture %.1f ns after release, decision delay %.1f ns", label,
                         capture_edge - reset_fall, decision_delay_ns));
-        check(capture_edge - reset_fall > (short ? 3.5 : EVAL_CYCLES) * PERIOD_NS - 0.01
-              && capture_edge - reset_fall < (short ? 3.5 : EVAL_CYCLES) * PERIOD_NS + 0.01,
+        check(capture_edge - reset_fall > (short ? FAST_EVAL_CYCLES + 1 : EVAL_CYCLES) * PERIOD_NS - 0.01
+              && capture_edge - reset_fall < (short ? FAST_EVAL_CYCLES + 1 : EVAL_CYCLES) * PERIOD_NS + 0.01,
               $sformatf("%s: capture edge %.1f ns after release", label, capture_edge - reset_fall));
         repeat (output_edge - reset_cycles - 1) begin
             next_edge();

@@ -60,12 +60,12 @@ module sequencer_tb;
         #0.1;
         check(sleep === 1'b0, "sleep low as soon as en and rst_n are high");
         while (ready !== 1'b1) begin
-            check(boost === (wake_edges < 25), $sformatf("boost %b at wake edge %0d", boost, wake_edges));
+            check(boost === (wake_edges < 23), $sformatf("boost %b at wake edge %0d", boost, wake_edges));
             check(wta_reset === 1'b1 && valid === 1'b0, "wta_reset held and valid low while waking");
             @(posedge clk);
             #1;
         end
-        check(wake_edges == 45, $sformatf("ready at wake edge %0d", wake_edges));
+        check(wake_edges == 48, $sformatf("ready at wake edge %0d", wake_edges));
         check(wta_reset === 1'b0 && boost === 1'b0, "idle once ready");
         #1;
     endtask
@@ -169,7 +169,7 @@ module sequencer_tb;
         evaluate(4'b0010, 1'b1, 2'd1, 1'b1);
         evaluate(4'b0101, 1'b0, 2'd0, 1'b1);
 
-        // the fast sequence samples win on the falling edge 3.5 cycles after release
+        // the fast sequence samples win on the rising edge four cycles after release
         fast = 1'b1;
         win = 4'b0001;
         pulse_strobe();
@@ -178,14 +178,12 @@ module sequencer_tb;
         check(wta_reset === 1'b0, "fast release at e1");
         cycles(3);
         win = 4'b0100;
-        @(negedge clk);
-        #2;
-        win = 4'b1000;
         cycles(1);
+        win = 4'b1000;
         check(valid === 1'b0, "fast: valid low at e5");
         cycles(1);
         check(valid === 1'b1 && index === 2'd2 && no_winner === 1'b0,
-              $sformatf("fast: win at the falling edge after e4 decides, index %0d", index));
+              $sformatf("fast: win at e5 decides, index %0d", index));
 
         // en low during an evaluation ends it in standby at once, with the gated clock stopped
         win = 4'b0001;

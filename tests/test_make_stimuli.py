@@ -38,9 +38,9 @@ def test_first_strobe_follows_a_clock_edge():
 
 
 def test_first_strobe_waits_for_ready():
-    # reset released at 41 ns; sleep falls at most four edges later, ready wake cycles after that
-    ready = 10.5 + 7 * CLOCK_PERIOD_NS + wake_cycles() * CLOCK_PERIOD_NS
-    assert first_strobe() > ready + 2 * CLOCK_PERIOD_NS
+    # reset released at 41 ns; the first rising edge after it is at 50.5 ns
+    ready = 50.5 + (wake_cycles() - 1) * CLOCK_PERIOD_NS
+    assert ready < first_strobe() < ready + CLOCK_PERIOD_NS + 2.0
 
 
 def test_fast_captures_see_distinct_ripple_phases():
