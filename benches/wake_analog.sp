@@ -121,14 +121,14 @@ xcell32 xd2 td32 row3 vbp vbpc vdd vss dcell
 xcell33 xd3 td33 row3 vbp vbpc vdd vss dcell
 
 * row amplifiers and bias
-xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc sleep_bias awake_bias boostb_bias vdd vss core
+xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbnl vbp vbpc sleep_bias awake_bias boostb_bias vdd vss core
 
 * winner-take-all and comparators
-xwta out0 out1 out2 out3 reset vc vc o0 o1 o2 o3 vbn sleep_bias vdd vss wta
-xcmp0 o0 cmp0 vbn sleep_bias vdd vss comparator
-xcmp1 o1 cmp1 vbn sleep_bias vdd vss comparator
-xcmp2 o2 cmp2 vbn sleep_bias vdd vss comparator
-xcmp3 o3 cmp3 vbn sleep_bias vdd vss comparator
+xwta out0 out1 out2 out3 reset vc vc o0 o1 o2 o3 vbnl sleep_bias vdd vss wta
+xcmp0 o0 cmp0 vbnl sleep_bias vdd vss comparator
+xcmp1 o1 cmp1 vbnl sleep_bias vdd vss comparator
+xcmp2 o2 cmp2 vbnl sleep_bias vdd vss comparator
+xcmp3 o3 cmp3 vbnl sleep_bias vdd vss comparator
 
 * logic interface
 xbufreset wta_reset vss vss vdd vdd reset sky130_fd_sc_hd__buf_4
@@ -153,7 +153,7 @@ cwire_xd0 xd0 vss 20f
 cwire_xd1 xd1 vss 20f
 cwire_xd2 xd2 vss 20f
 cwire_xd3 xd3 vss 20f
-cwire_vbn vbn vss 60f
+cwire_vbnl vbnl vss 60f
 cwire_vbp vbp vss 80f
 cwire_vbpc vbpc vss 80f
 cwire_out0 out0 vss 15f
@@ -170,9 +170,9 @@ xprobe_casc probe_tail_drain vbpc probe_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8
 vprobe_tail probe_tail_drain 0 1.1
 xprobe_sink probe_sink vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vprobe_sink probe_sink 0 0.35
-xprobe_wta probe_wta vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xprobe_wta probe_wta vbnl vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vprobe_wta probe_wta 0 0.55
-xprobe_cmp probe_cmp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprobe_cmp probe_cmp vbnl vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vprobe_cmp probe_cmp 0 0.9
 
 .control
