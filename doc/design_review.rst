@@ -338,3 +338,181 @@ no topology, so no further architecture review was held for them.
      - minor
      - Refreshed from the run the README names.
      - Items 3, 4 and 10 above.
+
+Review of the standby and fast modes
+------------------------------------
+
+Findings 14, 15 and 19 of the review of the signed-off macro asked for a
+standby and a fast mode. Before the modes were built, one reviewer read
+the specification and the plan for them (standby with pulls on every
+bias line, a wake with a strengthened tail replica, the fast sequence and
+the row amplifier's margin) and nothing else. Items 25 to 27 are the
+findings of the earlier review, items 28 to 40 those of this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 25
+     - A standby row measured in ngspice cannot see the sequencer, whose
+       d_cosim model draws nothing from vdd. About 20 flops clocked at
+       50 MHz take several uA on silicon.
+     - serious
+     - sleep follows en and rst_n through gates. The kit's integrated
+       clock gate stops the clock of every flop in standby, and the
+       gated domain is held in reset until a two-flop synchroniser on
+       the gated clock releases it. A first cut with en synchronised on
+       the free clock drew 17 uA (doc/failures.rst).
+     - standby_logic_current rows from the flow's power report on the
+       routed block, at the typical, slow and fast Liberty corners:
+       STANDBY_LOGIC.
+   * - 26
+     - Waking the bias from vdd takes microseconds. vbp feeds 32 tails
+       from a 5 uA replica, and a nominal decision after the wake cannot
+       tell tails at half current.
+     - serious
+     - The tail replica is eight units in parallel (40 uA), so vbp slews
+       and settles with eight times the current and gm and nothing
+       switches on it. A pfet lifts vbnc while boost is high. ready
+       rises 48 clock cycles after en.
+     - wake bench from a decayed bias, one crowded vector a run:
+       WAKE_RESULT.
+   * - 27
+     - strobe_to_valid sat 19.9% inside its limit and the row loop's
+       phase margin 12.7% above its limit.
+     - moderate
+     - A fast sequence (reset one cycle, 80 ns window, strobe to valid
+       140 ns). Node a's MIM went to 18 by 18 um for the margin. The
+       winner-take-all and comparators moved to their own gate line
+       vbnl, which took their switching off the row sinks' vbn.
+     - strobe_to_valid_fast, row_loop_margin_goal and
+       row_settling_goal: FAST_RESULT.
+   * - 28
+     - The asynchronous en reaches the analog part and the logic by
+       separate paths. A runt low pulse can stop the bias and only
+       partly reset the flops, so valid could rise on a corrupted
+       decision, and the outputs fall asynchronously to clk.
+     - serious
+     - Any en low resets the whole gated domain at once and restarts the
+       wake count, so an evaluation it meets ends with valid low. A
+       synchroniser on the free clock would cost more than the 2 uA
+       standby budget (item 25). The datasheet asks for en low pulses of
+       at least one clock period and states that the outputs fall with
+       en.
+     - The logic bench drops en for one sampled cycle while busy and
+       for a glitch between edges, and checks standby at once, no
+       decision and a full wake. Pulses under 1 ns, and a transistor
+       run with a short en pulse, were not run.
+   * - 29
+     - rst_n also puts the analog part to sleep, so a strobe soon after
+       reset meets a bias that is still settling, and a floating en
+       leaves sleep undefined at power-up.
+     - moderate
+     - The wake count restarts from the reset release as from en. The
+       datasheet gives reset to ready and states that en must be driven.
+     - The logic bench's wake checks after reset (ready on edge 48 after
+       the release) and the reset test with en and fast unknown. A
+       power-up ramp with en high was not run.
+   * - 30
+     - The iref pin is shorted to vss in standby rather than isolated:
+       its 20 uA keeps flowing and the pin's own capacitance must be
+       recharged on wake.
+     - moderate
+     - Kept. The datasheet states the iref current and pin voltage in
+       standby, and the wake bench drives the pin from a 20 uA source
+       with 10 MOhm in parallel.
+     - wake_bias_error includes vbn's own recharge. An external
+       capacitance on the pin was not modelled.
+   * - 31
+     - Nodes other than vbp may set the wake time (vbpc, node a, the
+       divided inputs, the floating pair sources), and a short standby
+       starts from half-discharged lines.
+     - serious
+     - The wake bench starts from a bias that has stopped moving and
+       ends on a crowded decision, which every one of those nodes takes
+       part in. The model bench's wake transient gives the time after
+       which every probe stays within 0.5%.
+     - WAKE_RESULT. Wake from a 200 ns or one-cycle standby was not run.
+   * - 32
+     - A bias error read at one instant misses an overshoot after ready,
+       and 100 mV of ripple moves the currents by more than 0.5%.
+     - moderate
+     - The settled value is read a whole number of ripple periods after
+       ready, so both readings see the same ripple phase. The drift over
+       the last 200 ns bounds the settled value.
+     - wake prints bias_error_pct and drift_pct. Errors after ready and
+       the row outputs' own settling are not rows.
+   * - 33
+     - The supply, energy and standby figures a datasheet needs are
+       missing, and the stronger replica adds current.
+     - moderate
+     - The datasheet's modes table gives the vdd current in each mode,
+       energy per decision, wake time and energy, and the standby
+       current of the analog part, the sequencer, each input pin and
+       iref.
+     - idd, standby, wake and flow figures: the datasheet's modes table.
+   * - 34
+     - A power report is an estimate with default activity at one
+       library corner.
+     - moderate
+     - Activities are set for standby (clk at 50 MHz, every other input
+       static), and the flow's script fails if a gated register clock
+       pin toggles. Three Liberty corners are reported.
+     - standby_logic_current, standby_logic_current_slow and
+       standby_logic_current_fast.
+   * - 35
+     - The divider switch trades pin current against accuracy.
+     - moderate
+     - nfet w=10 l=0.5, about 0.2 kOhm in the 40 kOhm bottom leg, so
+       every divider's ratio moves 0.3% alike. standby_pin_current is
+       the largest current into any one pin.
+     - standby_pin_current and divider_settling. The switches are in
+       decision_mismatch with every other device.
+   * - 36
+     - The fast window has little margin over the slowest crowded
+       decision, and the one-cycle reset may leave the previous winner
+       ahead.
+     - serious
+     - The fast sequence samples 80 ns after release. The fast
+       evaluations follow one another in decision_mismatch, each with a
+       different winner from the one before.
+     - decision_mismatch_fast over 40 samples at three corners, with
+       decision_fast_ns printed a run: FAST_MISMATCH.
+   * - 37
+     - The fast strobe-to-valid count may leave out a strobe stage.
+     - moderate
+     - The strobe is taken on the start edge (E0) in both sequences:
+       valid is registered on E9 (normal) or E6 (fast), so the worst
+       case adds up to 20 ns of strobe wait. The clock's duty cycle is
+       stated, since the fast second stage uses the falling edge.
+     - strobe_to_valid_fast with strobes 18.5 ns before an edge; the
+       logic bench counts six cycles.
+   * - 38
+     - The fast input setup counts only the row amplifier, and fast has
+       no setup rule of its own.
+     - moderate
+     - fast is taken with the strobe on the start edge and has the
+       strobe's setup. The fast benches change the pins 30 ns before
+       the strobe through the 1 kOhm, 1 pF source.
+     - decision_fast and decision_mismatch_fast.
+   * - 39
+     - Every sample right over 40 samples is no three-sigma bound on
+       the fast decision.
+     - moderate
+     - Recorded. decision_mismatch prints each evaluation's decision
+       time, and the dead band at 60 ns stays a stretch row.
+     - Open: no sweep of decision time against gap was run.
+   * - 40
+     - The planted faults may not test the new rows: a slip in a drawn
+       block is caught by LVS first, and a wrong-polarity iref switch
+       may not raise the vdd current.
+     - serious
+     - Each fault was run on a copy. The iref switch on awake makes the
+       bias run in standby, and LVS of core.toml catches the same slip
+       in the drawn core.
+     - Faults check of signoff/durvek.toml: FAULT_RESULT.

@@ -433,3 +433,10 @@ Row settling set by the load on vbn
    settles in under 20 ns at ss_cold. On the shared line their switching
    lifts vbn 1.2 to 1.9 mV for about 40 ns, and the m3 sinks follow it by
    0.25 to 0.3 uA against a 0.16 uA band.
+
+Sequencer leakage at the fast, hot Liberty corner
+   With the fast sequence's second stage moved to the falling edge, the
+   routed sequencer drew 2.01 uA in standby at ff, 100 C, 1.95 V, about
+   60% of it leakage of flops, hold buffers and the buffers the flow puts
+   on every port. The block sits beside the analog part, so the port
+   buffers were dropped (DONT_BUFFER_PORTS), which gives 1.85 uA.

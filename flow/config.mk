@@ -31,3 +31,6 @@ export CORE_AREA = 5 5 75 75
 export PLACE_DENSITY = 0.5
 
 export OR_SEED = 1
+
+# no port buffers: the block sits beside the analog part, and their leakage counts in standby
+export DONT_BUFFER_PORTS = 1

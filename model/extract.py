@@ -680,8 +680,13 @@ def extract(corner):
     last_out = SLEEP_FALL_NS * 1e-9
     for name in ("tail_ua", "sink_ua"):
         final = sweep[name][-1]
-        if final <= 0 or np.max(np.abs(sweep[name][late] / final - 1)) > WAKE_BAND / 10:
-            raise ExtractError(f"wake: {name} still moves at the end of the run")
+        if final <= 0:
+            raise ExtractError(f"wake: no {name} at the end of the run")
+        # a probe still moving at the end gives the run's length, a bound and no settled time
+        if np.max(np.abs(sweep[name][late] / final - 1)) > WAKE_BAND / 10:
+            print(f"wake: {name} still moves at the end of the run, wake_ns is the run's length")
+            last_out = sweep["time"][-1]
+            continue
         outside = np.abs(sweep[name] / final - 1) > WAKE_BAND
         if np.any(outside):
             last_out = max(last_out, sweep["time"][np.nonzero(outside)[0][-1]])

@@ -31,12 +31,15 @@ registers the index.
 | iref | input | reference current, 20 uA into the pin |
 | x0 to x3 | input | feature voltages, 0.6 to 1.2 V |
 | t00 to t33 | input | template voltages, template i on t_i0 to t_i3, 0.6 to 1.2 V |
-| clk | input | 50 MHz clock |
+| clk | input | 50 MHz clock, 40 to 60% duty cycle |
 | rst_n | input | asynchronous reset, active low |
+| en | input | enable, active high; low puts the macro in standby |
+| fast | input | selects the fast sequence, taken with the strobe |
 | strobe | input | decision request, synchronous to clk |
 | index[1:0] | output | closest template, held until the next strobe |
 | valid | output | index is valid, cleared by a new strobe |
 | no_winner | output | zero or two or more comparators were high |
+| ready | output | the bias has settled after en or rst_n rose; strobes are taken only while it is high |
 
 ## Operating conditions
 
@@ -58,18 +61,63 @@ these ranges were run outside continuous integration (doc/crossings.rst).
 
 ## Evaluation
 
-| Step | Clock cycles | Time |
-|---|---|---|
-| strobe to its sampling edge, worst case | 1 | 20 ns |
-| winner-take-all reset | 2 | 40 ns |
-| evaluation, row settling included | 5 | 100 ns |
-| two-flop capture and output register | 2 | 40 ns |
-| strobe to valid | | 200 ns |
+| Step | Normal, cycles | Normal, time | Fast, cycles | Fast, time |
+|---|---|---|---|---|
+| strobe to its sampling edge (E0), worst case | 1 | 20 ns | 1 | 20 ns |
+| winner-take-all reset | 2 | 40 ns | 1 | 20 ns |
+| evaluation, to the first synchroniser stage | 5 | 100 ns | 4 | 80 ns |
+| second stage and output register | 2 | 40 ns | 1 | 20 ns |
+| strobe to valid | 10 | 200 ns | 6 + wait | 140 ns |
 
 A strobe held high starts one evaluation. A new rising edge of strobe
-during an evaluation restarts it. valid is set in every evaluation, and
-no_winner is set with it when zero or two or more comparators were high,
-for example when two rows tie.
+during an evaluation restarts it. fast is taken on the same edge as the
+strobe and holds for that evaluation, so a change during an evaluation
+takes effect at the next strobe. In the fast sequence the first
+synchroniser stage takes the comparators on the rising edge four cycles
+after release and the second stage on the next falling edge, so the clock
+must stay within 40 to 60% duty cycle. valid is set in every evaluation,
+and no_winner is set with it when zero or two or more comparators were
+high, for example when two rows tie.
+
+The pins may change at the strobe in the normal sequence, because the
+rows settle inside its 40 ns reset and the first part of the window. In
+the fast sequence they must be stable 30 ns before the strobe. That input
+setup time covers the row settling figure (row_settling_window, ROW_SETTLE
+worst) less the strobe-to-release time of at least 20 ns, and the
+divider's 12 ns time constant.
+
+## Modes
+
+| Mode | vdd current | Input pin current | iref | Time | Energy |
+|---|---|---|---|---|---|
+| normal evaluation | MODES_ACTIVE | 6 uA at 0.6 V, 12 uA at 1.2 V a pin | 20 uA into the diodes | strobe to valid 200 ns | MODES_ENERGY_NORMAL a decision |
+| fast evaluation | MODES_ACTIVE | as normal | as normal | strobe to valid 140 ns | MODES_ENERGY_FAST a decision |
+| standby (en low) | MODES_STANDBY | MODES_PIN | 20 uA to vss, pin near 10 mV | | |
+| wake (en rising to ready) | MODES_WAKE_CURRENT | as normal | as normal | MODES_WAKE_TIME | MODES_WAKE_ENERGY |
+
+Each input pin loads its source with 100 kOhm to vss while the macro is
+awake (the divider's 3 + 2 units of 20 kOhm and a 0.2 kOhm switch), and
+with the switch's leakage only in standby. The current into iref keeps
+flowing in standby, through a switch to vss. en low turns the analog part
+off at once and holds the sequencer in reset with its clock stopped, so
+valid, no_winner, ready and index fall with en, asynchronously to clk, and
+an evaluation in progress ends with valid low. en low pulses must last at
+least one clock period. After en rises, or rst_n rises with en high, ready
+rises on the 48th rising clock edge (about 950 ns), and strobes before it
+are ignored. rst_n puts the analog part in standby too, so a reset must be
+followed by the same wake, and en must be driven at power-up.
+
+| State | sleep | boost | ready | wta_reset | valid, no_winner, index |
+|---|---|---|---|---|---|
+| reset or standby | 1 | 0 | 0 | 1 | 0 |
+| waking, edges 1 to 48 | 0 | 1 until edge 23 | 0 | 1 | 0 |
+| idle | 0 | 0 | 1 | 0 | last decision held |
+| normal evaluation | 0 | 0 | 1 | 1 from E0 to E2 | cleared at E0, set at E9 |
+| fast evaluation | 0 | 0 | 1 | 1 from E0 to E1 | cleared at E0, set at E6 |
+
+![Both sequences](modes_timing.png)
+
+MODES_FIGURE_NOTE
 
 ## Characteristics
 
