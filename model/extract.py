@@ -310,10 +310,10 @@ def wta_load(rows="out", inputs="win"):
     for row in range(ROWS):
         lines.append(f"vrow{row} {rows}{row} {inputs}{row} 0")
     lines.append(f"xwta {' '.join(f'{inputs}{row}' for row in range(ROWS))} reset vc vc "
-                 f"o0 o1 o2 o3 vbnl 0 vdd 0 wta")
+                 f"o0 o1 o2 o3 vbn 0 vdd 0 wta")
     for row in range(ROWS):
         lines.append(f"vo{row} o{row} cin{row} 0")
-        lines.append(f"xcmp{row} cin{row} decision{row} vbnl 0 vdd 0 comparator")
+        lines.append(f"xcmp{row} cin{row} decision{row} vbn 0 vdd 0 comparator")
     return lines
 
 
@@ -330,7 +330,7 @@ def law_deck(corner):
     levels = law_levels()
     body = [
         "* the core holds the row buses and biases the cell",
-        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbnl vbp vbpc 0 vdd vdd vdd 0 core",
+        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core",
     ] + grounded_reset() + wta_load() + [
         "* cell under test on row 0",
         f"vx x 0 {levels[0]}",
@@ -349,7 +349,7 @@ def law_deck(corner):
 
 def divider_deck(corner):
     body = [
-        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbnl vbp vbpc 0 vdd vdd vdd 0 core",
+        "xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core",
     ] + grounded_reset() + wta_load() + [
         "* one pin source through 1 kOhm and 1 pF to an x divider and a t divider",
         "* The ratio is taken from the source, so it counts the 1 kOhm and the model's pins are bench sources.",
@@ -376,7 +376,7 @@ def divider_deck(corner):
 
 def row_deck(corner):
     body = [
-        "xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbnl vbp vbpc 0 vdd vdd vdd 0 core",
+        "xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core",
         "",
         "* row 0 with its four cells on at x = t and a bench current on top",
         "* Cells with their tails off would drain the bus through the pair at ff and 105 C, so they stay on",
@@ -403,7 +403,7 @@ def row_deck(corner):
 def row_feeds(currents):
     """Bench currents into the row buses of a core with no cells. The core holds each bus, so the
     sources need no resistor beside them, which would add its own current."""
-    lines = ["xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbnl vbp vbpc 0 vdd vdd vdd 0 core"]
+    lines = ["xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core"]
     for row, current in enumerate(currents):
         lines.append(f"iin{row} vdd in{row} {current:.6g}u")
     return lines
@@ -414,10 +414,10 @@ def wta_deck(corner, intercept_ua, gain):
     feed = [(intercept_ua - level) / gain for level in (WINNER_UA, WINNER_UA, LOSER_UA, LOSER_UA)]
     body = row_feeds(feed) + grounded_reset() + wta_load() + [
         "",
-        "* comparator trip, biased from the core's vbnl",
+        "* comparator trip, biased from the core's vbn",
         "vprobe cmpin cmpmeter 0",
         "itrip cmpmeter 0 0",
-        "xcmptrip cmpin tripout vbnl 0 vdd 0 comparator",
+        "xcmptrip cmpin tripout vbn 0 vdd 0 comparator",
     ]
     top = feed[0] + WTA_SPAN_UA / gain
     bottom = feed[0] - WTA_SPAN_UA / gain
@@ -496,7 +496,7 @@ def vector_deck(corner, vectors):
             body += [f"vt{i}{j} ts{i}{j} 0 0.9", f"rt{i}{j} ts{i}{j} t{i}{j} 1k", f"ct{i}{j} t{i}{j} 0 1p",
                      f"xdivt{i}{j} t{i}{j} td{i}{j} vdd 0 divider fanout=1",
                      f"xcell{i}{j} xd{j} td{i}{j} row{i} vbp vbpc vdd 0 dcell"]
-    body += ["xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbnl vbp vbpc 0 vdd vdd vdd 0 core"]
+    body += ["xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core"]
     body += grounded_reset() + wta_load()
     control = []
     for number, vector in enumerate(vectors):
