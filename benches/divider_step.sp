@@ -8,7 +8,7 @@ iiref vdd iref 20u
 riref vdd iref 10meg
 
 * row amplifiers hold the row buses and the bias feeds the cell tails, so the cells sit at the corner's own bus level
-xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbnl vbp vbpc vss vdd vdd vdd vss core
+xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc vss vdd vdd vdd vss core
 
 * row bus route from the cell array to the core; the cells carry their own bus
 cwire_row0 row0 vss 20f

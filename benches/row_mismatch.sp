@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 iiref vdd iref 20u
 riref vdd iref 10meg
 
-xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbnl vbp vbpc 0 vdd vdd vdd 0 core
+xcore iref in0 in1 in2 in3 in0 in1 in2 in3 out0 out1 out2 out3 vbn vbp vbpc 0 vdd vdd vdd 0 core
 
 * row bus route from the cell array to the core; the cells carry their own bus
 cwire_in0 in0 0 20f

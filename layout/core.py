@@ -17,7 +17,7 @@ LAYERS = {
 }
 
 PORTS = ["iref", "in0", "in1", "in2", "in3", "sense0", "sense1", "sense2", "sense3",
-         "out0", "out1", "out2", "out3", "vbn", "vbnl", "vbp", "vbpc", "sleep", "awake", "boostb",
+         "out0", "out1", "out2", "out3", "vbn", "vbp", "vbpc", "sleep", "awake", "boostb",
          "vdd", "vss"]
 
 CONTACT = 170
@@ -29,8 +29,6 @@ SECTION_GAP = 3000
 
 # units of the cell tail replica, sinks and cascodes
 TAIL_UNITS = 8
-# units of the decision load line, diodes and their feeds
-LOAD_UNITS = 4
 TAP_BOTTOM, TAP_TOP = -1060, -650
 TRACK_TOP = -2500
 
@@ -233,9 +231,6 @@ def build(path):
 
     # rest of the tail replica's sinks, the same unit beside the array
     devices += [(5000, 8000, "nt1", "vbn", "vss", 100)] * (TAIL_UNITS - 1)
-
-    # decision load diodes
-    devices += [(5000, 8000, "vbnl", "vbnl", "vss", 100)] * LOAD_UNITS
     end, standard = core.section(0, devices)
     core.box("nsdm", standard.left - 125, standard.bottom - 125, standard.right + 125, standard.top + 125)
 
@@ -264,7 +259,6 @@ def build(path):
     p_start = nmos_end + SECTION_GAP
     devices = [(4000, 2000, f"a{row}", "vbpk", "vdd", 100) for row in range(4)]
     devices += [(5000, 2000, "vbpk", "vbpk", "vdd", 100), (4000, 2000, "vbnc", "vbpk", "vdd", 100),
-                *[(5000, 2000, "vbnl", "vbpk", "vdd", 100)] * LOAD_UNITS,
                 *[(20000, 4000, "nt2", "vbp", "vdd", 100)] * TAIL_UNITS,
                 *[(10000, 500, "vbp", "vbpc", "nt2", 160)] * TAIL_UNITS,
                 (10000, 500, "vbpc", "vbpc", "np2", 160), (4000, 2000, "np2", "vbpc", "vdd", 100),
@@ -288,7 +282,7 @@ def build(path):
     order = ["vdd", "in0", "in1", "in2", "in3", "sense0", "sense1", "sense2", "sense3",
              "out0", "out1", "out2", "out3", "vbpk", "vbnc", "nr", "nt1", "nt2", "np1", "np2",
              "sleep", "awake", "boostb",
-             "vbp", "vbpc", "iref", "vbn", "vbnl", "vss", "a0", "a1", "a2", "a3"]
+             "vbp", "vbpc", "iref", "vbn", "vss", "a0", "a1", "a2", "a3"]
     # row buses kept apart, as each runs the length of the array beside the next
     channel_bottom = core.plan_tracks(order, ("vdd", "vss"), ("in0", "in1", "in2", "in3"))
     core.connect(core.drops)

@@ -1,4 +1,4 @@
-.subckt bias iref vbn vbnl vbpk vbp vbpc sleep awake boostb vdd vss
+.subckt bias iref vbn vbpk vbp vbpc sleep awake boostb vdd vss
 
 * reference diode
 * unit nfet_01v8 w=5 l=8 at 5 uA, shared with m3 and the vbn sinks elsewhere
@@ -14,20 +14,6 @@ rstrap iref vbn sky130_fd_pr__res_generic_m1 w=1 l=2
 xmk1 vbpk vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 5/4 of m4, so m4 carries 4 uA
 xmk2 vbpk vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* decision load line
-* the comparator sinks sit in triode, and their gate charge follows the losers' currents.
-* On vbn that charge moved the row sinks out of the settling band, so the winner-take-all
-* and comparators get their own diodes. Four units at 20 uA match the testbenches' reference
-* four copies of mk2, 5 uA each
-xml1_0 vbnl vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xml1_1 vbnl vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xml1_2 vbnl vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xml1_3 vbnl vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xml2_0 vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xml2_1 vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xml2_2 vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xml2_3 vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * nmos cascode line
 * copy of m4, 4 uA

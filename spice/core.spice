@@ -1,9 +1,9 @@
 .include row_amp.spice
 .include bias.spice
 
-.subckt core iref in0 in1 in2 in3 sense0 sense1 sense2 sense3 out0 out1 out2 out3 vbn vbnl vbp vbpc sleep awake boostb vdd vss
+.subckt core iref in0 in1 in2 in3 sense0 sense1 sense2 sense3 out0 out1 out2 out3 vbn vbp vbpc sleep awake boostb vdd vss
 
-xbias iref vbn vbnl vbpk vbp vbpc sleep awake boostb vdd vss bias
+xbias iref vbn vbpk vbp vbpc sleep awake boostb vdd vss bias
 
 xrow0 in0 sense0 out0 vbn vbpk sleep vdd vss row_amp
 xrow1 in1 sense1 out1 vbn vbpk sleep vdd vss row_amp

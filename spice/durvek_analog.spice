@@ -43,14 +43,14 @@ xcell32 xd2 td32 row3 vbp vbpc vdd vss dcell
 xcell33 xd3 td33 row3 vbp vbpc vdd vss dcell
 
 * row amplifiers and bias
-xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbnl vbp vbpc sleep_bias awake_bias boostb_bias vdd vss core
+xcore iref row0 row1 row2 row3 row0 row1 row2 row3 out0 out1 out2 out3 vbn vbp vbpc sleep_bias awake_bias boostb_bias vdd vss core
 
 * winner-take-all and comparators
-xwta out0 out1 out2 out3 reset vc vc o0 o1 o2 o3 vbnl sleep_bias vdd vss wta
-xcmp0 o0 cmp0 vbnl sleep_bias vdd vss comparator
-xcmp1 o1 cmp1 vbnl sleep_bias vdd vss comparator
-xcmp2 o2 cmp2 vbnl sleep_bias vdd vss comparator
-xcmp3 o3 cmp3 vbnl sleep_bias vdd vss comparator
+xwta out0 out1 out2 out3 reset vc vc o0 o1 o2 o3 vbn sleep_bias vdd vss wta
+xcmp0 o0 cmp0 vbn sleep_bias vdd vss comparator
+xcmp1 o1 cmp1 vbn sleep_bias vdd vss comparator
+xcmp2 o2 cmp2 vbn sleep_bias vdd vss comparator
+xcmp3 o3 cmp3 vbn sleep_bias vdd vss comparator
 
 * logic interface
 xbufreset wta_reset vss vss vdd vdd reset sky130_fd_sc_hd__buf_4
@@ -75,7 +75,7 @@ cwire_xd0 xd0 vss 20f
 cwire_xd1 xd1 vss 20f
 cwire_xd2 xd2 vss 20f
 cwire_xd3 xd3 vss 20f
-cwire_vbnl vbnl vss 60f
+cwire_vbn vbn vss 60f
 cwire_vbp vbp vss 80f
 cwire_vbpc vbpc vss 80f
 cwire_out0 out0 vss 15f
