@@ -101,14 +101,14 @@ let sample_at = valid_at + 2n
 meas tran index0_level find v(index0) at=$&sample_at
 meas tran index1_level find v(index1) at=$&sample_at
 meas tran no_winner_level find v(no_winner) at=$&sample_at
-let index = (index0_level > 0.9) + 2 * (index1_level > 0.9)
+let chosen = (index0_level gt 0.9) + 2 * (index1_level gt 0.9)
 let correct = 0
-if no_winner_level < 0.9 and index = expected
+if no_winner_level < 0.9 and chosen = expected
   let correct = 1
 end
 let wake_to_ready_ns = 1e9 * (ready_at - en_at)
 let strobe_to_valid_ns = 1e9 * (valid_at - strobe_at)
-echo "expected $&expected, index $&index, no_winner level $&no_winner_level"
+echo "expected $&expected, index $&chosen, no_winner level $&no_winner_level"
 echo "wake_to_ready_ns = $&wake_to_ready_ns"
 echo "bias_error_pct = $&bias_error_pct"
 echo "drift_pct = $&drift_pct"

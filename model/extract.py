@@ -676,14 +676,19 @@ def extract(corner):
     run_ngspice(folder, "wake", wake_deck(corner))
     sweep = read_sweep(folder / "wake.txt", ["time", "supply_ua", "tail_ua", "sink_ua"])
     values["standby_ua"] = sweep["supply_ua"][0]
-    late = sweep["time"] > 1e-9 * (WAKE_STOP_NS - 200.0)
+    # the run's last step can land off the waveform, so the settled value is the mean of the
+    # last 200 ns before a 10 ns guard
+    kept = sweep["time"] < 1e-9 * (WAKE_STOP_NS - 10.0)
+    sweep = {name: column[kept] for name, column in sweep.items()}
+    late = sweep["time"] > 1e-9 * (WAKE_STOP_NS - 210.0)
     last_out = SLEEP_FALL_NS * 1e-9
     for name in ("tail_ua", "sink_ua"):
-        final = sweep[name][-1]
+        final = np.mean(sweep[name][late])
         if final <= 0:
             raise ExtractError(f"wake: no {name} at the end of the run")
         # a probe still moving at the end gives the run's length, a bound and no settled time
-        if np.max(np.abs(sweep[name][late] / final - 1)) > WAKE_BAND / 10:
+        # the trapezoidal steps ring by about 0.06% at ss_cold, so a fifth of the band is allowed
+        if np.max(np.abs(sweep[name][late] / final - 1)) > WAKE_BAND / 5:
             print(f"wake: {name} still moves at the end of the run, wake_ns is the run's length")
             last_out = sweep["time"][-1]
             continue

@@ -10,11 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from make_stimuli import EDGE_NS, driven_input, read_vectors, vector_inputs  # noqa: E402
 
 FIRST_VECTOR_NS = 20.0
-# vector change to reset rise, reset length, sampling after release, spacing.
+# vector change to reset rise, reset length, sampling after release, spacing; each spacing is
+# 12.5 ns past a multiple of the 50 ns ripple period.
 # The fast sequence gets its vector the 30 ns input setup time before the strobe,
 # which comes 20 ns before reset rises, while the normal one has it at the strobe.
 MODES = {
-    "normal": (20.0, 40.0, 100.0, 212.5),
+    "normal": (20.0, 40.0, 100.0, 162.5),
     "fast": (50.0, 20.0, 80.0, 162.5),
 }
 DEFAULT_NAMES = ["crowded0", "crowded1", "crowded2", "crowded3"]
