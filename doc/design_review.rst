@@ -370,7 +370,8 @@ findings of the earlier review, items 28 to 40 those of this one.
        the free clock drew 17 uA (doc/failures.rst).
      - standby_logic_current rows from the flow's power report on the
        routed block, at the typical, slow and fast Liberty corners:
-       STANDBY_LOGIC.
+       0.73, 0.64 and 1.85 uA at the typical, slow and fast Liberty
+       corners against 2 uA.
    * - 26
      - Waking the bias from vdd takes microseconds. vbp feeds 32 tails
        from a 5 uA replica, and a nominal decision after the wake cannot
@@ -379,19 +380,22 @@ findings of the earlier review, items 28 to 40 those of this one.
      - The tail replica is eight units in parallel (40 uA), so vbp slews
        and settles with eight times the current and gm and nothing
        switches on it. A pfet lifts vbnc while boost is high. ready
-       rises 48 clock cycles after en.
-     - wake bench from a decayed bias, one crowded vector a run:
-       WAKE_RESULT.
+       rises 60 clock cycles (1.19 us) after en.
+     - wake bench from a decayed bias, one crowded vector a run: every
+       bias current within 0.10% of its settled value when ready rises,
+       and all four crowded vectors right at the three corners.
    * - 27
      - strobe_to_valid sat 19.9% inside its limit and the row loop's
        phase margin 12.7% above its limit.
      - moderate
      - A fast sequence (reset one cycle, 80 ns window, strobe to valid
-       140 ns). Node a's MIM went to 18 by 18 um for the margin. The
-       winner-take-all and comparators moved to their own gate line
-       vbnl, which took their switching off the row sinks' vbn.
-     - strobe_to_valid_fast, row_loop_margin_goal and
-       row_settling_goal: FAST_RESULT.
+       140 ns). Node a's MIM went to 18 by 18 um for the margin. Row
+       settling is set by the comparators' kick on the shared vbn, and a
+       separate gate line for the load, which fixed it, broke the wake
+       and was taken out (doc/failures.rst).
+     - strobe_to_valid_fast 140.2 ns worst (the 125 ns goal is not
+       met), row_loop_margin_goal 72.5 deg worst. row_settling_goal
+       (48.6 ns against 30) stands in signoff/pending.
    * - 28
      - The asynchronous en reaches the analog part and the logic by
        separate paths. A runt low pulse can stop the bias and only
@@ -437,7 +441,8 @@ findings of the earlier review, items 28 to 40 those of this one.
        ends on a crowded decision, which every one of those nodes takes
        part in. The model bench's wake transient gives the time after
        which every probe stays within 0.5%.
-     - WAKE_RESULT. Wake from a 200 ns or one-cycle standby was not run.
+     - wake_bias_error 0.10% worst and wake_decision 4 of 4 at every
+       corner. Wake from a 200 ns or one-cycle standby was not run.
    * - 32
      - A bias error read at one instant misses an overshoot after ready,
        and 100 mV of ripple moves the currents by more than 0.5%.
@@ -482,7 +487,9 @@ findings of the earlier review, items 28 to 40 those of this one.
        evaluations follow one another in decision_mismatch, each with a
        different winner from the one before.
      - decision_mismatch_fast over 40 samples at three corners, with
-       decision_fast_ns printed a run: FAST_MISMATCH.
+       decision_fast_ns printed a run: 5 of 40 samples at ff_hot and
+       1 of 40 at tt leave a crowded vector undecided at 80 ns. The row
+       stands in signoff/pending.
    * - 37
      - The fast strobe-to-valid count may leave out a strobe stage.
      - moderate
@@ -513,6 +520,9 @@ findings of the earlier review, items 28 to 40 those of this one.
        may not raise the vdd current.
      - serious
      - Each fault was run on a copy. The iref switch on awake makes the
-       bias run in standby, and LVS of core.toml catches the same slip
-       in the drawn core.
-     - Faults check of signoff/durvek.toml: FAULT_RESULT.
+       bias run in standby from vdd through the row and cell branches.
+       The same slip in core.toml, where LVS would meet it first, was
+       not planted.
+     - Faults check of signoff/durvek.toml in the clean-clone run of
+       e72c5ea: all five caught, standby_iref_switch_polarity by
+       standby_current and sequencer_ready_early by logic_bench.

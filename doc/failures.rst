@@ -415,7 +415,10 @@ Fast window too short for crowded vectors
    comparator rose 73 ns after release (decision_mismatch, ripple on).
    The fast sequence now samples 80 ns after release and takes the
    second synchroniser stage on the falling edge, so strobe to valid
-   stays six cycles after the start edge.
+   stays six cycles after the start edge. Over 40 samples at ff_hot, 5
+   samples still leave one crowded vector undecided at 80 ns (slowest
+   decisions 82 to 92 ns), so decision_mismatch_fast stands in
+   signoff/pending.
 
 Row amplifier
 -------------

@@ -33,29 +33,29 @@ Budget
      - ff_hot
      - Row limit
    * - Distance cells, four a row, x = t
-     - 0.42
-     - 0.50
-     - 0.36
+     - 0.48
+     - 0.57
+     - 0.41
      - 0.95
    * - Distance cells, 40% of full difference
-     - 0.67
-     - 0.88
-     - 0.54
+     - 0.60
+     - 0.77
+     - 0.49
      - 0.95
    * - Distance cells, full difference
-     - 0.62
-     - 0.60
-     - 0.58
+     - 0.53
+     - 0.53
+     - 0.49
      - 0.95
    * - Row amplifier, two rows
-     - 0.30
-     - 0.36
-     - 0.26
+     - 0.33
+     - 0.40
+     - 0.27
      - 0.4
    * - Winner-take-all cell with its input mirror
-     - 0.67
-     - 0.65
-     - 0.68
+     - 0.99
+     - 0.98
+     - 1.01
      - 0.75
    * - Comparator trip current
      - 0.94
@@ -63,14 +63,14 @@ Budget
      - 0.78
      - 1.8
    * - Sum in quadrature, cells at their worst distance
-     - 0.99
-     - 1.15
-     - 0.94
+     - 1.20
+     - 1.31
+     - 1.16
      - 1.33 (budget)
    * - 4% gap in sigmas of the sum
-     - 4.0
-     - 3.5
-     - 4.3
+     - 3.3
+     - 3.1
+     - 3.4
      - at least 3
 
 The dividers have no testbench of their own in this budget. Their
@@ -82,6 +82,24 @@ under 1.33%, a third of the 4% gap, at every corner while the rows hold.
 The comparator figure is its own trip spread and is not referred to the
 rows, because a winner that has split from its runner-up takes most of
 the 8 uA tail, far above the trip.
+
+New draws and the fast window
+-----------------------------
+
+The figures above are from the clean-clone run of commit e72c5ea. The
+standby pulls added to the drawn winner-take-all renumber its extracted
+devices, so each fixed seed now draws a different sample of the same
+matched devices. The cells' and row amplifier's figures moved as well,
+by about their standard error. The
+winner-take-all's figure moved from 0.65 to 0.68% of IB to 0.98 to
+1.01% with its matched devices unchanged, and its schematic gives 0.87%
+at ff_hot over 16 samples with and without the pulls, so the 0.75% row
+held on one draw only and now stands in signoff/pending. The sum still
+sits under 1.33%, but sample 20 draws a winner-take-all offset of 2.8% of
+IB, and in decision_mismatch that sample leaves crowded vector 0
+undecided at the 100 ns read at tt and ff_hot. The fast sequence reads
+80 ns after release, and 5 of 40 samples at ff_hot and 1 at tt leave a
+crowded vector undecided there. Both rows stand in signoff/pending.
 
 Dead band
 ---------

@@ -162,8 +162,7 @@ def modes_timing(path, run):
         axes.grid(True, axis="x", alpha=0.3)
     panels[-1].set_xlabel("time from 20 ns before the strobe (ns)")
     panels[-1].set_xlim(0, TIMING_SPAN_NS)
-    figure.suptitle("classify and classify_fast at tt with ripple
-(extracted core, cells and "
+    figure.suptitle("classify and classify_fast at tt with ripple\n(extracted core, cells and "
                     "winner-take-all; dividers and comparators schematic)", fontsize=10)
     save(figure, path, "classify runs " + ", ".join(sources))
 

@@ -11,7 +11,10 @@ cells. A regulated-cascode row amplifier holds the row bus at a fixed level
 and delivers IB (20 uA) less the row's distance into a Lazzaro
 winner-take-all. Four current comparators give logic levels, and a
 sequencer resets the winner-take-all, captures the comparators and latches
-the index.
+the index. A decision takes 200 ns, or 140 ns in the fast sequence. With en
+low the macro stands by: every bias current stops, the dividers are cut
+from the input pins and the sequencer's clock is gated, and ready rises
+1.19 us after en returns.
 
 ```
  x0..x3 ──► divider x4 ──┐
@@ -29,15 +32,18 @@ the index.
 | t00 to t33 | input | template voltages, template i on t_i0 to t_i3 |
 | clk | input | 50 MHz clock |
 | rst_n | input | asynchronous reset, active low |
+| en | input | enable; low puts the macro in standby |
+| fast | input | fast sequence, taken with the strobe |
 | strobe | input | decision request, synchronous to clk |
 | index[1:0] | output | closest template, held until the next strobe |
 | valid | output | index is valid; cleared by a new strobe |
 | no_winner | output | zero or two or more comparators were high |
+| ready | output | bias settled after en or rst_n rose; strobes are taken only while it is high |
 
 ## Results
 
 Figures from the whole `signoff run` of each configuration in .ci/run on a
-clean clone of commit f100d28, worst over the corners tt (1.8 V, 27 C),
+clean clone of commit e72c5ea, worst over the corners tt (1.8 V, 27 C),
 ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C). The core (row
 amplifiers and bias), the winner-take-all and the distance cell are
 simulated from their layouts as Magic extracts them. The dividers and
@@ -57,55 +63,67 @@ drawn blocks as extracted, so the source column here follows the netlist.
 | Strobe to valid, ripple on | at most 250 ns | 200.2 ns | ss_cold | extracted core, cells, winner-take-all |
 | Row supply sensitivity, DC to 1 MHz | at most 2 uA/V | 0.82 uA/V | ss_cold, full distance | extracted core, cells, winner-take-all |
 | Row gain error, 0 to 80% of IB | at most 2% | 0.11% | ff_hot | extracted core, cells, winner-take-all |
-| Row 1% settling, both edges | at most 50 ns | 48.7 ns | ss_cold | extracted core, cells, winner-take-all |
-| Row loop phase margin, 0 and 80% input | at least 60 deg | 66.0 deg | ff_hot, 80% | extracted core, cells, winner-take-all |
+| Row 1% settling, both edges | at most 50 ns | 48.6 ns | ss_cold | extracted core, cells, winner-take-all |
+| Row loop phase margin, 0 and 80% input | at least 60 deg | 72.5 deg | ff_hot, 80% | extracted core, cells, winner-take-all |
 | Winner-take-all phase margin, 4 and 16 uA | at least 45 deg | 52.2 deg | ff_hot, 4 uA | extracted winner-take-all |
 | Row output sigma at zero input, 40 samples at tt | at most 0.667% of IB | 0.29% of IB | tt | extracted core and winner-take-all |
-| Supply current over an evaluation | at most 0.5 mA | 0.28 mA | tt | extracted core, cells, winner-take-all |
+| Supply current over an evaluation | at most 0.5 mA | 0.31 mA | tt | extracted core, cells, winner-take-all |
 | Model against transistors on row output current | at most 3% of IB | 0.064% of IB | ss_cold | model against the extracted blocks |
 | Vectors where model and transistors name different winners | at most 0 | 0 | every corner | model against the extracted blocks |
 | 1.5% vectors right on the model (stretch) | at least 8 | 8 | every corner | model |
-| Failed checks of the logic bench around the model | at most 0 | 0 of 572 | once | RTL and model |
+| Failed checks of the logic bench around the model | at most 0 | 0 of 3040 | once | RTL and model |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | once | RTL |
 | Routing violations of the sequencer | at most 0 | 0 | once | routed layout |
-| Worst slack, slow corner, 5% derate | at least 0 ns | 0.878 ns (hold) | ss, 100 C, 1.60 V | routed layout |
-| Worst slack, fast corner, 5% derate | at least 0 ns | 0.149 ns (hold) | ff, -40 C, 1.95 V | routed layout |
-| Cell offset, two rows of four, sigma (x = t, 40%, full difference) | at most 0.95% of IB | 0.88% of IB | ss_cold, 40% | extracted core, cells, winner-take-all |
-| Row amplifier offset, two rows, sigma | at most 0.4% of IB | 0.36% of IB | ss_cold | extracted core, cells, winner-take-all |
-| Winner-take-all offset with input mirror, sigma | at most 0.75% of IB | 0.68% of IB | ff_hot | extracted winner-take-all |
+| Worst slack, slow corner, 5% derate | at least 0 ns | 0.856 ns | ss, 100 C, 1.60 V | routed layout |
+| Worst slack, fast corner, 5% derate | at least 0 ns | 0.135 ns | ff, -40 C, 1.95 V | routed layout |
+| Cell offset, two rows of four, sigma (x = t, 40%, full difference) | at most 0.95% of IB | 0.77% of IB | ss_cold, 40% | extracted core, cells, winner-take-all |
+| Row amplifier offset, two rows, sigma | at most 0.4% of IB | 0.40% of IB | ss_cold | extracted core, cells, winner-take-all |
+| Winner-take-all offset with input mirror, sigma | at most 0.75% of IB | 1.01% of IB, not met | ff_hot | extracted winner-take-all |
 | Comparator trip, sigma | at most 1.8% of IB | 1.18% of IB | ss_cold | schematic |
-| Crowded vectors right in every mismatch sample | at least 4 of 4 | 4 of 4 | every corner, every one of 40 samples | extracted core, cells, winner-take-all |
-| Row settling inside the shorter window | at most 40 ns | 48.7 ns, not met | ss_cold | extracted core, cells, winner-take-all |
+| Crowded vectors right in every mismatch sample | at least 4 of 4 | 3 of 4, not met | sample 20 at tt and ff_hot | extracted core, cells, winner-take-all |
+| Row settling inside the shorter window | at most 40 ns | 48.6 ns, not met | ss_cold | extracted core, cells, winner-take-all |
 | Winner-take-all phase margin held 20% inside its limit | at least 54 deg | 52.2 deg, not met | ff_hot, 4 uA | extracted winner-take-all |
-| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.42 mV | ss_cold | extracted core, cells, winner-take-all |
-| Winner-take-all release to settled comparators | at most 40 ns | 47.7 ns, not met | ff_hot | extracted winner-take-all |
-| Dead band, lead over three tied rows, 100 ns read | at most 2% of IB | 1.97% of IB | ff_hot | extracted winner-take-all |
-| Dead band, 60 ns read (stretch) | at most 2.5% of IB | 2.83% of IB, not met | ff_hot | extracted winner-take-all |
+| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.32 mV | ss_cold | extracted core, cells, winner-take-all |
+| Winner-take-all release to settled comparators | at most 40 ns | 47.0 ns, not met | ff_hot | extracted winner-take-all |
+| Dead band, lead over three tied rows, 100 ns read | at most 2% of IB | 1.92% of IB | ff_hot | extracted winner-take-all |
+| Dead band, 60 ns read (stretch) | at most 2.5% of IB | 2.74% of IB, not met | ff_hot | extracted winner-take-all |
 | 1.5% vectors right on transistors, ripple on (stretch) | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
 | Comparators high on a tie at 16 uA | at most 0 | 0 | every corner | extracted winner-take-all |
+| Analog vdd current in standby | at most 2 uA | 1.54 uA | ff_hot | extracted core, cells, winner-take-all |
+| Largest input pin current in standby | at most 0.1 uA | 0.0035 uA | tt | extracted core, cells, winner-take-all |
+| Sequencer supply in standby, typical, slow and fast Liberty corners | at most 2 uA | 0.73, 0.64, 1.85 uA | ff, 100 C, 1.95 V | routed layout |
+| en rising to ready | at most 2 us (goal 1 us) | 1.19 us (goal not met) | every run | extracted core, cells, winner-take-all |
+| Bias currents off their settled value when ready rises | at most 0.5% | 0.10% | worst of 12 runs | extracted core, cells, winner-take-all |
+| Crowded vector right on the first strobe after ready | at least 1 of 1 a run | 1 of 1 | four vectors at every corner | extracted core, cells, winner-take-all |
+| Strobe to valid, fast sequence, ripple on | at most 150 ns (goal 125) | 140.2 ns | ss_cold | extracted core, cells, winner-take-all |
+| Correct vectors of eight, fast sequence, ripple on | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
+| Crowded vectors right in every mismatch sample, fast sequence | at least 4 of 4 | 3 of 4, not met | 5 samples at ff_hot, 1 at tt | extracted core, cells, winner-take-all |
+| Row 1% settling goal | at most 30 ns | 48.6 ns, not met | ss_cold | extracted core, cells, winner-take-all |
+| Row loop phase margin goal | at least 72 deg | 72.5 deg | ff_hot, 80% | extracted core, cells, winner-take-all |
 
 signoff/core.toml, signoff/wta.toml and signoff/dcell.toml end SIGNOFF
 PASS: zero DRC errors in KLayout and Magic, an LVS match, their locked row
 on the extraction at the three corners, and their layout faults caught.
-signoff/durvek.toml ends SIGNOFF OPEN, with three rows in signoff/pending,
-each with its best figure and its attempts (doc/mismatch_budget.rst):
-row_settling_window, wta_release and wta_loop_margin. The drawn
-winner-take-all carries more charge on its input nodes than the schematic
-with its estimated wire loads did, and T1 at w=80, which M8's headroom
-at ss_cold needs, adds to it. Every drawing that took that charge away
-(shared drains, narrower mirrors) raised the offset enough that a crowded
-decision at ff_hot failed in one or two of 40 samples. The locked rows
-that these three tighten (row_settling at 50 ns, wta_loop_stability at
-45 deg, and wta_release's earlier 100 ns) are met.
+signoff/durvek.toml holds seven rows in signoff/pending, each with its best
+figure and its attempts. row_settling_window, row_settling_goal,
+wta_release and wta_loop_margin are tightened project goals whose locked
+rows are met. Row settling is set by the comparators' kick on the shared
+vbn, which a separate gate line for the load fixed at the cost of the wake
+(doc/failures.rst). wta_offset, decision_mismatch and
+decision_mismatch_fast fall short on the mismatch draw that the drawn
+winner-take-all now gives: its standby pulls renumber its extracted
+devices, so each fixed seed draws anew, and the winner-take-all's offset
+sigma moved from 0.68 to 1.01% of IB with its matched devices unchanged.
+decision_mismatch met 160 of 160 on the earlier draw and now misses one
+crowded vector on sample 20 at tt and ff_hot, the sample with a 2.8%
+winner-take-all offset (doc/mismatch_budget.rst).
 
 The rows from the cell offset down are the project's own, from the
 design review (doc/design_review.rst). The offset rows hold budgets of
 0.95, 0.4 and 0.75% of IB for the cells, row amplifier and
 winner-take-all, which add up to 1.28% in quadrature, under the 1.33% at
-which the 4% gap lies at three sigma. Measured, the sum is 0.99, 1.15 and
-0.94% at tt, ss_cold and ff_hot (doc/mismatch_budget.rst), and
-decision_mismatch decides all four crowded vectors in every one of 40
-samples at each corner. Before the blocks were drawn, classify over 16
+which the 4% gap lies at three sigma. Measured, the sum is 1.20, 1.31 and
+1.16% at tt, ss_cold and ff_hot (doc/mismatch_budget.rst). Before the blocks were drawn, classify over 16
 mismatch samples with ripple decided 128 of 128 vectors right
 (doc/classify_mismatch.rst); that record and the crossing runs
 (doc/crossings.rst) were not run again on the drawn blocks. The
@@ -123,8 +141,8 @@ model.
 
 | Block | Script | Area (LVS) | Picture |
 |---|---|---|---|
-| core, four row amplifiers and their bias | layout/core.py | 22,639 um2 | doc/core_layout.png |
-| winner-take-all with its four input mirrors | layout/wta.py | 19,010 um2 | doc/wta_layout.png |
+| core, four row amplifiers, their bias and standby switches | layout/core.py | 35,467 um2 | doc/core_layout.png |
+| winner-take-all with its four input mirrors | layout/wta.py | 19,101 um2 | doc/wta_layout.png |
 | distance cell, one of the 16 | layout/dcell.py | 2,701 um2 (90.6 by 29.8 um) | doc/dcell_layout.png |
 
 The cell stacks pair b under pair a, so that its out strip on metal4
@@ -138,6 +156,8 @@ vertically on one short bus. The array of 16 is not drawn.
 | comparator_mirror_swapped | durvek.toml | comparator diode and copy widths swapped, trip near 3.2 uA | wta_tie |
 | dcell_tail_b_gate_on_vbpc | durvek.toml | drawn cell's tail b on the cascode bias (layout/dcell.py) | model_row_error |
 | sequencer_start_level | durvek.toml | evaluation started on the strobe level | logic_bench |
+| sequencer_ready_early | durvek.toml | ready one count before the wake count | logic_bench |
+| standby_iref_switch_polarity | durvek.toml | iref pull switch gated by awake instead of sleep (layout/core.py) | standby_current |
 | core_unit_on_wrong_row | core.toml | a sink unit of row 1 drawn on the row 0 bus | LVS |
 | row_amp_cap_shorted | core.toml | node A capacitor with both plates on node A, in the schematic | LVS |
 | wta_m8_finger_on_wrong_cell | wta.toml | a finger of one cell's M8 drawn onto another cell's node | LVS |
@@ -152,32 +172,30 @@ ss_cold by 11 ns, but no row that holds without it fails.
 ### Testbench times in the CI run
 
 Summed run time of each testbench over its corners and samples, from the
-file times of its run folders, in the run named above. The whole of
-.ci/run took 22.3 minutes on 8 cores.
+file times of its run folders, in the run named above. Its spec check
+took 44.7 minutes on 8 cores, well over the specification's 30-minute aim.
+decision_mismatch now carries the normal and the fast sequence in one
+transient a sample, the wake bench adds twelve runs, and every bench
+through the sequencer waits 1.19 us for ready before its first strobe.
 
 | Testbench | Runs | Minutes, summed |
 |---|---|---|
-| decision_mismatch | 3 corners x 40 samples | 63.4 |
-| classify | 3 corners, ripple on and off | 27.7 |
-| classify_1p5 | 3 corners, ripple on | 13.6 |
-| mismatch_cells | 3 corners x 3 distances x 40 samples | 8.1 |
-| mismatch_wta | 3 corners x 40 samples | 7.1 |
-| row_step | 3 corners | 3.3 |
-| model | 3 corners | 2.2 |
-| divider_step | 3 corners | 1.2 |
-| wta_step | 3 corners | 1.2 |
-| wta_deadband | 3 corners | 1.1 |
-| idd | tt | 1.0 |
-| mismatch_comparator | 3 corners x 40 samples | 1.0 |
-| flow | once | 0.9 |
-| row_mismatch | tt x 40 samples | 0.4 |
-| row_dc, row_loop, row_supply, wta_loop, logic | 3 corners (logic once) | 0.5 |
+| decision_mismatch | 3 corners x 40 samples, both sequences | 144.7 |
+| classify | 3 corners, ripple on and off | 55.9 |
+| wake | 3 corners x 4 crowded vectors | 42.3 |
+| classify_1p5 | 3 corners, ripple on | 26.3 |
+| classify_fast | 3 corners, ripple on | 19.4 |
+| mismatch_cells | 3 corners x 3 distances x 40 samples | 12.2 |
+| mismatch_wta | 3 corners x 40 samples | 9.6 |
+| model | 3 corners | 4.4 |
+| row_step | 3 corners | 3.7 |
+| idd | tt | 3.2 |
+| standby | 3 corners | 2.5 |
+| flow | once | 1.5 |
+| divider_step, mismatch_comparator, wta_step, wta_deadband | 3 corners (mismatch x 40) | 4.9 |
+| row_mismatch, row_dc, row_loop, row_supply, wta_loop, logic | 3 corners (logic once) | 1.0 |
 
-The sum is 133 minutes of simulation in signoff/durvek.toml, which signoff
-spreads over the 8 cores (its spec check took 19.6 minutes). Its planted
-faults took 1.4 minutes, and core.toml, wta.toml and dcell.toml 1.3
-minutes together, so .ci/run stays under the specification's 30-minute
-aim.
+The sum is 332 minutes of simulation in signoff/durvek.toml.
 
 ## Building and running
 
