@@ -149,6 +149,16 @@ def driven_input(name, source):
     ]
 
 
+def clock_and_reset():
+    """The 50 MHz clock and the reset released at RESET_RELEASE_NS, as driven pins."""
+    half = CLOCK_PERIOD_NS / 2 - EDGE_NS
+    lines = driven_input(
+        "clk",
+        f"pulse(0 {{vdd}} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n {half}n {CLOCK_PERIOD_NS}n)")
+    release = RESET_RELEASE_NS
+    return lines + driven_input("rst_n", f"pwl(0 0 {release}n 0 {release + EDGE_NS}n {{vdd}})")
+
+
 def vector_inputs(vectors, times):
     """Feature and template pins stepping to each vector at its time, from the last vector's levels."""
     initial = vectors[-1]
@@ -191,12 +201,7 @@ def stimuli(vectors, ripple, fast=False, start=None):
     lines += vector_inputs(vectors, changes)
 
     lines.append("")
-    half = CLOCK_PERIOD_NS / 2 - EDGE_NS
-    lines += driven_input(
-        "clk",
-        f"pulse(0 {{vdd}} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n {half}n {CLOCK_PERIOD_NS}n)")
-    release = RESET_RELEASE_NS
-    lines += driven_input("rst_n", f"pwl(0 0 {release}n 0 {release + EDGE_NS}n {{vdd}})")
+    lines += clock_and_reset()
     strobe = [(0.0, 0.0)]
     for time in times:
         strobe += [(time, 0.0), (time + EDGE_NS, 1.0),

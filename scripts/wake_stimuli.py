@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from decision_stimuli import DEFAULT_NAMES, pick  # noqa: E402
 from make_stimuli import (CLOCK_DELAY_NS, CLOCK_PERIOD_NS, EDGE_NS, FEATURES,  # noqa: E402
-                          RESET_RELEASE_NS, STROBE_WIDTH_NS, TEMPLATES, driven_input,
+                          STROBE_WIDTH_NS, TEMPLATES, clock_and_reset, driven_input,
                           read_vectors, wake_cycles)
 
 EN_RISE_NS = 600.0
@@ -50,12 +50,7 @@ def stimuli(vectors, source, wake):
             lines += driven_input(f"t{i}{j}", "dc " + selected([v["t"][i][j] for v in vectors]))
     lines.append("")
 
-    half = CLOCK_PERIOD_NS / 2 - EDGE_NS
-    lines += driven_input(
-        "clk",
-        f"pulse(0 {{vdd}} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n {half}n {CLOCK_PERIOD_NS}n)")
-    release = RESET_RELEASE_NS
-    lines += driven_input("rst_n", f"pwl(0 0 {release}n 0 {release + EDGE_NS}n {{vdd}})")
+    lines += clock_and_reset()
     lines += driven_input("en", f"pwl(0 0 {EN_RISE_NS}n 0 {EN_RISE_NS + EDGE_NS}n {{vdd}})")
     lines += driven_input("fast", "dc 0")
     lines += driven_input(
