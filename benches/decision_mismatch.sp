@@ -24,7 +24,8 @@ xflop3 vss win3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save v(vdd) v(vss) v(win0) v(win1) v(win2) v(win3)
-tran 0.1n 1320n 0 1n
+* steps of at most 2 ns: against a 1 ns cap the decision times of tt sample 1 moved by at most 0.11 ns
+tran 0.1n 1320n 0 2n
 
 let middle_trace = 0.5*(v(vdd) + v(vss))
 let correct = 0

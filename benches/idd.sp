@@ -8,7 +8,8 @@ durvek idd, supply current over one evaluation
 set num_threads=1
 save i(vsupply) v(strobe) v(valid)
 * one vector, strobed once the sequencer is ready
-tran 0.1n $&stop_time
+* steps of at most 1 ns; the supply and clock edges set smaller ones where they fall
+tran 0.1n $&stop_time 0 1n
 let window_end = first_strobe_time + 200n
 meas tran strobe_at when v(strobe)=0.9 rise=1
 meas tran valid_at when v(valid)=0.9 rise=1

@@ -28,7 +28,8 @@ xcomparator_sink probe_comparator_drain probe_vbn vss vss sky130_fd_pr__nfet_01v
 set num_threads=1
 save v(vdd) v(en) v(ready) v(strobe) v(valid) v(index0) v(index1) v(no_winner) i(vsupply)
 + i(vtail_source) i(vsink_drain) i(vwta_drain) i(vcomparator_drain)
-tran 0.1n $&stop_at 0 0.5n
+* steps of at most 1 ns; the supply and clock edges set smaller ones where they fall
+tran 0.1n $&stop_at 0 1n
 
 let en_at = -1
 let ready_at = -1

@@ -6,7 +6,7 @@ module sequencer #(
     parameter int FAST_RESET_CYCLES = 1,
     parameter int FAST_EVAL_CYCLES  = 3,
     parameter int BOOST_CYCLES      = 23,
-    parameter int WAKE_CYCLES       = 60
+    parameter int WAKE_CYCLES       = 48
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -150,11 +150,15 @@ def driven_input(name, source):
 
 
 def clock_and_reset():
-    """The 50 MHz clock and the reset released at RESET_RELEASE_NS, as driven pins."""
+    """The 50 MHz clock and the reset released at RESET_RELEASE_NS.
+
+    The clock reaches nothing but the sequencer's input bridge, so it comes
+    straight from its source: a 1 kOhm, 1 pF pin on it would add an RC tail
+    at every edge that the solver follows in steps of tens of ps.
+    """
     half = CLOCK_PERIOD_NS / 2 - EDGE_NS
-    lines = driven_input(
-        "clk",
-        f"pulse(0 {{vdd}} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n {half}n {CLOCK_PERIOD_NS}n)")
+    lines = [f"vsrc_clk clk 0 pulse(0 {{vdd}} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n"
+             f" {half}n {CLOCK_PERIOD_NS}n)"]
     release = RESET_RELEASE_NS
     return lines + driven_input("rst_n", f"pwl(0 0 {release}n 0 {release + EDGE_NS}n {{vdd}})")
 

@@ -14,7 +14,7 @@ module durvek_tb;
     localparam int FAST_RESET_CYCLES = 1;
     localparam int FAST_EVAL_CYCLES = 3;
     localparam int BOOST_CYCLES = 23;
-    localparam int WAKE_CYCLES = 60;
+    localparam int WAKE_CYCLES = 48;
 
     real        vdd = 1.8;
     real        x [0:3];

@@ -65,7 +65,7 @@ module sequencer_tb;
             @(posedge clk);
             #1;
         end
-        check(wake_edges == 60, $sformatf("ready at wake edge %0d", wake_edges));
+        check(wake_edges == 48, $sformatf("ready at wake edge %0d", wake_edges));
         check(wta_reset === 1'b0 && boost === 1'b0, "idle once ready");
         #1;
     endtask
