@@ -437,6 +437,48 @@ Row settling set by the load on vbn
    lifts vbn 1.2 to 1.9 mV for about 40 ns, and the m3 sinks follow it by
    0.25 to 0.3 uA against a 0.16 uA band.
 
+Comparator sinks in triode
+   In row_step no comparator trips (the rows tie), yet vbn still moved by
+   1.5 mV at ff_hot: each losing comparator held x at 0.04 to 0.13 V, its
+   sink deep in triode, where the sink's gate charge follows every
+   millivolt of x. A small lvt nfet from vdd to x with its gate on vbn now
+   holds x near 0.2 V, so the sink stays near saturation. The fall edge
+   went from 46.1 to 48.6 ns to 15.8 to 24.8 ns and row_settling_window is
+   met (36.6 ns worst, on the rise edge). Wider or shorter clamps (w=4
+   l=0.5, w=1 l=0.15) gave the same 37 ns rise at ff_hot, which row 0's
+   own step into vbn sets, so row_settling_goal stays open. Each losing
+   comparator now draws up to its sink's 4 uA through the clamp, and the
+   supply rose from 0.313 to 0.329 mA (signoff sim of row_step, idd and
+   standby at the three corners, schematic comparators).
+
+Wake bench's settled value read too early
+   With the clamp, the tail probe at tt still moved 0.35% in the last
+   200 ns of the wake run, over the bench's own 0.25% check, because the
+   evaluation moves vbp and the run ended 300 ns after valid. The run now
+   ends 600 ns after valid, where it moves under 0.01%.
+
+Model wake time from the trapezoidal ringing
+   The model's wake deck at ss_cold rang from one step to the next by
+   0.11% with the clamp, over the fifth of the 0.5% band that its end
+   check allowed, so wake_ns became the run's length (1968 ns) and the
+   model held its comparators low past ready: model_winner read 4 wrong
+   decisions at ss_cold. The check now compares the means of the two
+   halves of the last 200 ns.
+
+CI time
+   The spec check of signoff/durvek.toml took 44.7 minutes. The bench
+   clock went through the 1 kOhm, 1 pF pin of the other inputs, whose RC
+   tail at each of its edges the solver followed in small steps; it now
+   comes straight from its source. The sequencer benches cap the step at
+   1 ns (it was 0.1 ns by default), the wake count fell from 60 to 48
+   cycles (bias error at ready 0.21% worst against 0.5), decision_mismatch
+   caps its step at 2 ns and runs at ngspice's default reltol of 1e-3
+   (same comparator levels on all 640 evaluations of 40 samples at tt and
+   40 at ff_hot, decision times within 1.42 ns), and the rows are listed
+   longest runs first. The same reltol on the classify benches gave the
+   same decisions but read strobe to valid 0.3 ns early with ripple on,
+   so they keep the project's 1e-4.
+
 Sequencer leakage at the fast, hot Liberty corner
    With the fast sequence's second stage moved to the falling edge, the
    routed sequencer drew 2.01 uA in standby at ff, 100 C, 1.95 V, about

@@ -686,9 +686,14 @@ def extract(corner):
         final = np.mean(sweep[name][late])
         if final <= 0:
             raise ExtractError(f"wake: no {name} at the end of the run")
-        # a probe still moving at the end gives the run's length, a bound and no settled time
-        # the trapezoidal steps ring by about 0.06% at ss_cold, so a fifth of the band is allowed
-        if np.max(np.abs(sweep[name][late] / final - 1)) > WAKE_BAND / 5:
+        # a probe still moving at the end gives the run's length, a bound and no settled time.
+        # The trapezoidal steps ring from one point to the next by up to 0.11% at ss_cold, so
+        # movement is the change between the means of the two halves of the last 200 ns
+        window = sweep["time"][late]
+        halves = window < 0.5 * (window[0] + window[-1])
+        early_mean = np.mean(sweep[name][late][halves])
+        late_mean = np.mean(sweep[name][late][~halves])
+        if abs(early_mean / late_mean - 1) > WAKE_BAND / 5:
             print(f"wake: {name} still moves at the end of the run, wake_ns is the run's length")
             last_out = sweep["time"][-1]
             continue

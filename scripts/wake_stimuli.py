@@ -14,7 +14,9 @@ from make_stimuli import (CLOCK_DELAY_NS, CLOCK_PERIOD_NS, EDGE_NS, FEATURES,  #
 
 EN_RISE_NS = 600.0
 VALID_NS = 200.0
-TAIL_NS = 300.0
+# The settled values are read at the end of the run. The evaluation moves vbp by about 0.3%,
+# which at tt had not died away 300 ns after valid; 600 ns leaves under 0.01%.
+TAIL_NS = 600.0
 
 
 def strobe_time(wake, en_rise=EN_RISE_NS):
