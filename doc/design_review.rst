@@ -380,9 +380,9 @@ findings of the earlier review, items 28 to 40 those of this one.
      - The tail replica is eight units in parallel (40 uA), so vbp slews
        and settles with eight times the current and gm and nothing
        switches on it. A pfet lifts vbnc while boost is high. ready
-       rises 60 clock cycles (1.19 us) after en.
+       rises 48 clock cycles (0.95 us) after en.
      - wake bench from a decayed bias, one crowded vector a run: every
-       bias current within 0.10% of its settled value when ready rises,
+       bias current within 0.18% of its settled value when ready rises,
        and all four crowded vectors right at the three corners.
    * - 27
      - strobe_to_valid sat 19.9% inside its limit and the row loop's
@@ -395,7 +395,7 @@ findings of the earlier review, items 28 to 40 those of this one.
        and was taken out (doc/failures.rst).
      - strobe_to_valid_fast 140.2 ns worst (the 125 ns goal is not
        met), row_loop_margin_goal 72.5 deg worst. row_settling_goal
-       (48.6 ns against 30) stands in signoff/pending.
+       (36.6 ns against 30 since the comparator clamp) stands in signoff/pending.
    * - 28
      - The asynchronous en reaches the analog part and the logic by
        separate paths. A runt low pulse can stop the bias and only
@@ -441,7 +441,7 @@ findings of the earlier review, items 28 to 40 those of this one.
        ends on a crowded decision, which every one of those nodes takes
        part in. The model bench's wake transient gives the time after
        which every probe stays within 0.5%.
-     - wake_bias_error 0.10% worst and wake_decision 4 of 4 at every
+     - wake_bias_error 0.18% worst and wake_decision 4 of 4 at every
        corner. Wake from a 200 ns or one-cycle standby was not run.
    * - 32
      - A bias error read at one instant misses an overshoot after ready,
@@ -524,5 +524,5 @@ findings of the earlier review, items 28 to 40 those of this one.
        The same slip in core.toml, where LVS would meet it first, was
        not planted.
      - Faults check of signoff/durvek.toml in the clean-clone run of
-       e72c5ea: all five caught, standby_iref_switch_polarity by
+       3970a5a: all five caught, standby_iref_switch_polarity by
        standby_current and sequencer_ready_early by logic_bench.

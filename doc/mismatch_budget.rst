@@ -58,9 +58,9 @@ Budget
      - 1.01
      - 0.75
    * - Comparator trip current
-     - 0.94
-     - 1.18
-     - 0.78
+     - 0.92
+     - 1.17
+     - 0.77
      - 1.8
    * - Sum in quadrature, cells at their worst distance
      - 1.20
@@ -86,7 +86,10 @@ the 8 uA tail, far above the trip.
 New draws and the fast window
 -----------------------------
 
-The figures above are from the clean-clone run of commit e72c5ea. The
+The figures above are from the clean-clone run of commit 3970a5a, whose
+cells, row amplifier and winner-take-all draws equal those of e72c5ea
+(the comparator clamp added after them changed only the comparators'
+own draws). The
 standby pulls added to the drawn winner-take-all renumber its extracted
 devices, so each fixed seed now draws a different sample of the same
 matched devices. The cells' and row amplifier's figures moved as well,

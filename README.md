@@ -14,7 +14,7 @@ sequencer resets the winner-take-all, captures the comparators and latches
 the index. A decision takes 200 ns, or 140 ns in the fast sequence. With en
 low the macro stands by: every bias current stops, the dividers are cut
 from the input pins and the sequencer's clock is gated, and ready rises
-1.19 us after en returns.
+0.95 us after en returns.
 
 ```
  x0..x3 ──► divider x4 ──┐
@@ -43,7 +43,7 @@ from the input pins and the sequencer's clock is gated, and ready rises
 ## Results
 
 Figures from the whole `signoff run` of each configuration in .ci/run on a
-clean clone of commit e72c5ea, worst over the corners tt (1.8 V, 27 C),
+clean clone of commit 3970a5a, worst over the corners tt (1.8 V, 27 C),
 ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C). The core (row
 amplifiers and bias), the winner-take-all and the distance cell are
 simulated from their layouts as Magic extracts them. The dividers and
@@ -60,18 +60,18 @@ drawn blocks as extracted, so the source column here follows the netlist.
 |---|---|---|---|---|
 | Correct vectors of eight (4% gap), ripple on | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
 | Correct vectors of eight (4% gap), quiet supplies | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
-| Strobe to valid, ripple on | at most 250 ns | 200.2 ns | ss_cold | extracted core, cells, winner-take-all |
+| Strobe to valid, ripple on | at most 250 ns | 199.9 ns | ff_hot | extracted core, cells, winner-take-all |
 | Row supply sensitivity, DC to 1 MHz | at most 2 uA/V | 0.82 uA/V | ss_cold, full distance | extracted core, cells, winner-take-all |
 | Row gain error, 0 to 80% of IB | at most 2% | 0.11% | ff_hot | extracted core, cells, winner-take-all |
-| Row 1% settling, both edges | at most 50 ns | 48.6 ns | ss_cold | extracted core, cells, winner-take-all |
+| Row 1% settling, both edges | at most 50 ns | 36.6 ns | ff_hot | extracted core, cells, winner-take-all |
 | Row loop phase margin, 0 and 80% input | at least 60 deg | 72.5 deg | ff_hot, 80% | extracted core, cells, winner-take-all |
 | Winner-take-all phase margin, 4 and 16 uA | at least 45 deg | 52.2 deg | ff_hot, 4 uA | extracted winner-take-all |
 | Row output sigma at zero input, 40 samples at tt | at most 0.667% of IB | 0.29% of IB | tt | extracted core and winner-take-all |
-| Supply current over an evaluation | at most 0.5 mA | 0.31 mA | tt | extracted core, cells, winner-take-all |
+| Supply current over an evaluation | at most 0.5 mA | 0.32 mA | tt | extracted core, cells, winner-take-all |
 | Model against transistors on row output current | at most 3% of IB | 0.064% of IB | ss_cold | model against the extracted blocks |
 | Vectors where model and transistors name different winners | at most 0 | 0 | every corner | model against the extracted blocks |
 | 1.5% vectors right on the model (stretch) | at least 8 | 8 | every corner | model |
-| Failed checks of the logic bench around the model | at most 0 | 0 of 3040 | once | RTL and model |
+| Failed checks of the logic bench around the model | at most 0 | 0 of 2776 | once | RTL and model |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | once | RTL |
 | Routing violations of the sequencer | at most 0 | 0 | once | routed layout |
 | Worst slack, slow corner, 5% derate | at least 0 ns | 0.856 ns | ss, 100 C, 1.60 V | routed layout |
@@ -79,36 +79,38 @@ drawn blocks as extracted, so the source column here follows the netlist.
 | Cell offset, two rows of four, sigma (x = t, 40%, full difference) | at most 0.95% of IB | 0.77% of IB | ss_cold, 40% | extracted core, cells, winner-take-all |
 | Row amplifier offset, two rows, sigma | at most 0.4% of IB | 0.40% of IB | ss_cold | extracted core, cells, winner-take-all |
 | Winner-take-all offset with input mirror, sigma | at most 0.75% of IB | 1.01% of IB, not met | ff_hot | extracted winner-take-all |
-| Comparator trip, sigma | at most 1.8% of IB | 1.18% of IB | ss_cold | schematic |
+| Comparator trip, sigma | at most 1.8% of IB | 1.17% of IB | ss_cold | schematic |
 | Crowded vectors right in every mismatch sample | at least 4 of 4 | 3 of 4, not met | sample 20 at tt and ff_hot | extracted core, cells, winner-take-all |
-| Row settling inside the shorter window | at most 40 ns | 48.6 ns, not met | ss_cold | extracted core, cells, winner-take-all |
+| Row settling inside the shorter window | at most 40 ns | 36.6 ns | ff_hot | extracted core, cells, winner-take-all |
 | Winner-take-all phase margin held 20% inside its limit | at least 54 deg | 52.2 deg, not met | ff_hot, 4 uA | extracted winner-take-all |
-| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.32 mV | ss_cold | extracted core, cells, winner-take-all |
-| Winner-take-all release to settled comparators | at most 40 ns | 47.0 ns, not met | ff_hot | extracted winner-take-all |
-| Dead band, lead over three tied rows, 100 ns read | at most 2% of IB | 1.92% of IB | ff_hot | extracted winner-take-all |
-| Dead band, 60 ns read (stretch) | at most 2.5% of IB | 2.74% of IB, not met | ff_hot | extracted winner-take-all |
+| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.36 mV | ss_cold | extracted core, cells, winner-take-all |
+| Winner-take-all release to settled comparators | at most 40 ns | 44.4 ns, not met | ff_hot | extracted winner-take-all |
+| Dead band, lead over three tied rows, 100 ns read | at most 2% of IB | 1.88% of IB | ff_hot | extracted winner-take-all |
+| Dead band, 60 ns read (stretch) | at most 2.5% of IB | 2.56% of IB, not met | ff_hot | extracted winner-take-all |
 | 1.5% vectors right on transistors, ripple on (stretch) | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
 | Comparators high on a tie at 16 uA | at most 0 | 0 | every corner | extracted winner-take-all |
 | Analog vdd current in standby | at most 2 uA | 1.54 uA | ff_hot | extracted core, cells, winner-take-all |
 | Largest input pin current in standby | at most 0.1 uA | 0.0035 uA | tt | extracted core, cells, winner-take-all |
 | Sequencer supply in standby, typical, slow and fast Liberty corners | at most 2 uA | 0.73, 0.64, 1.85 uA | ff, 100 C, 1.95 V | routed layout |
-| en rising to ready | at most 2 us (goal 1 us) | 1.19 us (goal not met) | every run | extracted core, cells, winner-take-all |
-| Bias currents off their settled value when ready rises | at most 0.5% | 0.10% | worst of 12 runs | extracted core, cells, winner-take-all |
+| en rising to ready | at most 2 us (goal 1 us) | 0.95 us (goal met) | every run | extracted core, cells, winner-take-all |
+| Bias currents off their settled value when ready rises | at most 0.5% | 0.18% | ss_cold, worst of 12 runs | extracted core, cells, winner-take-all |
 | Crowded vector right on the first strobe after ready | at least 1 of 1 a run | 1 of 1 | four vectors at every corner | extracted core, cells, winner-take-all |
-| Strobe to valid, fast sequence, ripple on | at most 150 ns (goal 125) | 140.2 ns | ss_cold | extracted core, cells, winner-take-all |
+| Strobe to valid, fast sequence, ripple on | at most 150 ns (goal 125) | 139.9 ns | tt and ff_hot | extracted core, cells, winner-take-all |
 | Correct vectors of eight, fast sequence, ripple on | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
-| Crowded vectors right in every mismatch sample, fast sequence | at least 4 of 4 | 3 of 4, not met | 5 samples at ff_hot, 1 at tt | extracted core, cells, winner-take-all |
-| Row 1% settling goal | at most 30 ns | 48.6 ns, not met | ss_cold | extracted core, cells, winner-take-all |
+| Crowded vectors right in every mismatch sample, fast sequence | at least 4 of 4 | 3 of 4, not met | 3 samples at ff_hot, 1 at tt | extracted core, cells, winner-take-all |
+| Row 1% settling goal | at most 30 ns | 36.6 ns, not met | ff_hot | extracted core, cells, winner-take-all |
 | Row loop phase margin goal | at least 72 deg | 72.5 deg | ff_hot, 80% | extracted core, cells, winner-take-all |
 
 signoff/core.toml, signoff/wta.toml and signoff/dcell.toml end SIGNOFF
 PASS: zero DRC errors in KLayout and Magic, an LVS match, their locked row
 on the extraction at the three corners, and their layout faults caught.
-signoff/durvek.toml holds seven rows in signoff/pending, each with its best
-figure and its attempts. row_settling_window, row_settling_goal,
-wta_release and wta_loop_margin are tightened project goals whose locked
-rows are met. Row settling is set by the comparators' kick on the shared
-vbn, which a separate gate line for the load fixed at the cost of the wake
+signoff/durvek.toml holds six rows in signoff/pending, each with its best
+figure and its attempts. row_settling_goal, wta_release and
+wta_loop_margin are tightened project goals whose locked rows are met. A
+clamp on each comparator's x keeps its sink out of triode, whose gate
+charge had kicked the shared vbn, and took row settling from 48.6 to
+36.6 ns worst, so row_settling_window is met again; the rise edge, which
+row 0's own step into vbn sets, keeps the 30 ns goal open
 (doc/failures.rst). wta_offset, decision_mismatch and
 decision_mismatch_fast fall short on the mismatch draw that the drawn
 winner-take-all now gives: its standby pulls renumber its extracted
@@ -116,7 +118,8 @@ devices, so each fixed seed draws anew, and the winner-take-all's offset
 sigma moved from 0.68 to 1.01% of IB with its matched devices unchanged.
 decision_mismatch met 160 of 160 on the earlier draw and now misses one
 crowded vector on sample 20 at tt and ff_hot, the sample with a 2.8%
-winner-take-all offset (doc/mismatch_budget.rst).
+winner-take-all offset; a 120 ns window decides it at tt but not at
+ff_hot, where it ties (doc/mismatch_budget.rst).
 
 The rows from the cell offset down are the project's own, from the
 design review (doc/design_review.rst). The offset rows hold budgets of
@@ -172,30 +175,28 @@ ss_cold by 11 ns, but no row that holds without it fails.
 ### Testbench times in the CI run
 
 Summed run time of each testbench over its corners and samples, from the
-file times of its run folders, in the run named above. Its spec check
-took 44.7 minutes on 8 cores, well over the specification's 30-minute aim.
-decision_mismatch now carries the normal and the fast sequence in one
-transient a sample, the wake bench adds twelve runs, and every bench
-through the sequencer waits 1.19 us for ready before its first strobe.
+file times of its run folders, in the run named above. The whole .ci/run
+took 27.8 minutes on 8 cores (spec check of signoff/durvek.toml 20.7
+minutes, its faults 5.2 minutes), under the specification's 30-minute
+aim; the run of e72c5ea had taken 51.5. The bench clock now comes straight
+from its source, the sequencer benches cap their step at 1 ns, the wake
+count is 48 cycles, decision_mismatch runs at ngspice's default reltol
+(doc/failures.rst), and the rows are listed longest runs first.
 
 | Testbench | Runs | Minutes, summed |
 |---|---|---|
-| decision_mismatch | 3 corners x 40 samples, both sequences | 144.7 |
-| classify | 3 corners, ripple on and off | 55.9 |
-| wake | 3 corners x 4 crowded vectors | 42.3 |
-| classify_1p5 | 3 corners, ripple on | 26.3 |
-| classify_fast | 3 corners, ripple on | 19.4 |
-| mismatch_cells | 3 corners x 3 distances x 40 samples | 12.2 |
-| mismatch_wta | 3 corners x 40 samples | 9.6 |
-| model | 3 corners | 4.4 |
-| row_step | 3 corners | 3.7 |
-| idd | tt | 3.2 |
-| standby | 3 corners | 2.5 |
-| flow | once | 1.5 |
-| divider_step, mismatch_comparator, wta_step, wta_deadband | 3 corners (mismatch x 40) | 4.9 |
-| row_mismatch, row_dc, row_loop, row_supply, wta_loop, logic | 3 corners (logic once) | 1.0 |
+| decision_mismatch | 3 corners x 40 samples, both sequences | 60.3 |
+| wake | 3 corners x 4 crowded vectors | 23.5 |
+| classify | 3 corners, ripple on and off | 16.2 |
+| mismatch_cells | 3 corners x 3 distances x 40 samples | 12.4 |
+| mismatch_wta | 3 corners x 40 samples | 10.3 |
+| classify_1p5 | 3 corners, ripple on | 10.1 |
+| classify_fast | 3 corners, ripple on | 7.0 |
+| row_step | 3 corners | 3.6 |
+| standby | 3 corners | 2.6 |
 
-The sum is 332 minutes of simulation in signoff/durvek.toml.
+The model, logic and flow commands and the smaller benches are not in the
+table.
 
 ## Building and running
 
