@@ -18,7 +18,7 @@ vtail_source probe_tail_drain vss 1.1
 xtail probe_tail_source probe_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=7.92 as=7.92 pd=49.32 ps=49.32
 xcascode probe_tail_drain probe_vbpc probe_tail_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=3.12 as=3.12 pd=17.56 ps=17.56
 vsink_drain probe_sink_drain vss 0.35
-xsink probe_sink_drain probe_vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink probe_sink_drain probe_vbn vss vss sky130_fd_pr__nfet_01v8 w=6.65 l=11 ad=1.93 as=1.93 pd=13.88 ps=13.88
 vwta_drain probe_wta_drain vss 0.4
 xwta_tail probe_wta_drain probe_vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vcomparator_drain probe_comparator_drain vss 0.9

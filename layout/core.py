@@ -13,7 +13,7 @@ LAYERS = {
     "m1label": (68, 5), "m1res": (68, 13), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "lvtn": (125, 44), "boundary": (235, 4),
+    "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20), "boundary": (235, 4),
 }
 
 PORTS = ["iref", "in0", "in1", "in2", "in3", "sense0", "sense1", "sense2", "sense3",
@@ -31,6 +31,20 @@ SECTION_GAP = 3000
 TAIL_UNITS = 8
 TAP_BOTTOM, TAP_TOP = -1060, -650
 TRACK_TOP = -2500
+
+# res_high_po heads and implants
+HEAD = 2160
+IMPLANT_MARGIN = 200
+
+
+def nm(value):
+    return int(round(value * 1000 / 5)) * 5
+
+
+def split(total, count):
+    # equal parts on the 10 nm grid, the last one taking the remainder
+    base = nm(total) // count // 10 * 10
+    return [base] * (count - 1) + [nm(total) - base * (count - 1)]
 
 
 class Core:
@@ -164,6 +178,55 @@ class Core:
         self.square("via2", island + 350, top + 600, 200)
         return [(bottom_via[0], bottom_via[1], bottom_net), (island + 350, top + 600, plate_net)]
 
+    # one vertical res_high_po segment, heads at y0 and y0 + HEAD + length; a head without a net has no via
+    def segment(self, x0, width, length, bottom_net, top_net, y0=0):
+        top = y0 + 2 * HEAD + length
+        self.box("poly", x0, y0, x0 + width, top)
+        self.box("polyres", x0, y0 + HEAD, x0 + width, y0 + HEAD + length)
+
+        # 0.19 by 2 um slots, each head's drop on its own side
+        offset = min(600, (width - 400) // 2)
+        for low, net, x in ((y0, bottom_net, x0 + width // 2 - offset),
+                            (y0 + HEAD + length, top_net, x0 + width // 2 + offset)):
+            slot = low + 120 if low == y0 else low + 40
+            for sx in self.column_of(x0 + 80, x0 + width - 80, 190, 710):
+                self.box("licon", sx - 95, slot, sx + 95, slot + 2000)
+            self.box("li", x0, slot - 80, x0 + width, slot + 2080)
+            for mx in self.column(x0 + 200, x0 + width - 200):
+                for my in self.column(low + 300, low + HEAD - 300):
+                    self.square("mcon", mx, my, CONTACT)
+            self.box("m1", x0 + 50, low + 120, x0 + width - 50, low + HEAD - 120)
+            if net is not None:
+                y = low + HEAD // 2
+                self.square("via1", x, y, 150)
+                self.drops.append((x, y, net))
+        return top
+
+    def column_of(self, low, high, size, pitch):
+        count = max(1, (high - low - size) // pitch + 1)
+        span = (count - 1) * pitch
+        start = (low + high) // 2 - span // 2
+        return [start + i * pitch for i in range(count)]
+
+    # res_high_po folded into an even count of segments below y top, both ends dropped from top heads
+    def folded_resistor(self, x0, top, width, lengths, end_a, end_b):
+        bottom = top - 2 * HEAD - max(lengths)
+        pitch = width + 600
+        last = len(lengths) - 1
+        for k, length in enumerate(lengths):
+            near = end_a if k == 0 else end_b if k == last else None
+            self.segment(x0 + k * pitch, width, length, None, near, top - 2 * HEAD - length)
+
+            # far heads join pairs 0-1, 2-3, near heads pairs 1-2
+            if k < last:
+                low = top - 2 * HEAD - length if k % 2 == 0 else top - HEAD
+                self.box("m1", x0 + k * pitch + 50, low + 120, x0 + (k + 1) * pitch + width - 50, low + HEAD - 120)
+        right = x0 + last * pitch + width
+        for layer in ("rpm", "psdm"):
+            self.box(layer, x0 - IMPLANT_MARGIN, bottom - IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN)
+        self.box("npc", x0 - 100, bottom - 100, right + 100, top + 100)
+        return right
+
     # res_generic_m1 strap, w 1 um and l 2 um under the 68/13 marker
     def strap(self, x0, y0, left_net, right_net):
         self.box("m1", x0, y0, x0 + 3200, y0 + 1000)
@@ -225,9 +288,11 @@ def build(path):
         0: ("in0", "vbn"), 1: ("in1", "vbn"), 2: ("in2", "vbn"), 3: ("in3", "vbn"),
     }
 
-    # matched w=5 l=8 array and the standard-vt line capacitors
-    devices = [(5000, 8000, *unit[name], "vss", 100) for name in matched_order()]
-    devices += [(10000, 10000, "vss", "vbn", "vss", 100), (5000, 5000, "vss", "vbnc", "vss", 100)]
+    # matched unit array and the standard-vt line capacitors
+    large = (0, 1, 2, 3)
+    devices = [(6650, 11000) if name in large else (5000, 8000) for name in matched_order()]
+    devices = [(w, l, *unit[name], "vss", 100) for (w, l), name in zip(devices, matched_order())]
+    devices += [(5000, 5000, "vss", "vbnc", "vss", 100)]
 
     # rest of the tail replica's sinks, the same unit beside the array
     devices += [(5000, 8000, "nt1", "vbn", "vss", 100)] * (TAIL_UNITS - 1)
@@ -282,17 +347,19 @@ def build(path):
     order = ["vdd", "in0", "in1", "in2", "in3", "sense0", "sense1", "sense2", "sense3",
              "out0", "out1", "out2", "out3", "vbpk", "vbnc", "nr", "nt1", "nt2", "np1", "np2",
              "sleep", "awake", "boostb",
-             "vbp", "vbpc", "iref", "vbn", "vss", "a0", "a1", "a2", "a3"]
+             "vbp", "vbpc", "iref", "vbn", "vss", "a0", "a1", "a2", "a3", "az0", "az1", "az2", "az3"]
     # row buses kept apart, as each runs the length of the array beside the next
     channel_bottom = core.plan_tracks(order, ("vdd", "vss"), ("in0", "in1", "in2", "in3"))
     core.connect(core.drops)
 
-    # mim capacitors under the matched array, strap under the pfets
+    # node a capacitors and their lead resistors under the matched array, strap under the pfets
     parts_top = channel_bottom - 3000
     x = 4000
     for row in range(4):
-        core.connect(core.mim(x, parts_top, 18000, f"a{row}", "vss"), via2=True)
+        core.connect(core.mim(x, parts_top, 14000, f"az{row}", "vss"), via2=True)
+        core.folded_resistor(x + 17300, channel_bottom - 1000, 690, split(41.35, 4), f"a{row}", f"az{row}")
         x += 22000
+    core.connect(core.drops[-8:])
     x = p_start
     strap_y = parts_top - 3000
     while not (core.is_free(x + 300, strap_y + 500, "iref") and core.is_free(x + 2900, strap_y + 500, "vbn")):

@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 sys.dont_write_bytecode = True
-from core import CONTACT, Core, SECTION_GAP, TAP_BOTTOM, TAP_TOP, TRACK_TOP  # noqa: E402
+from core import HEAD, IMPLANT_MARGIN, Core, SECTION_GAP, TAP_BOTTOM, TAP_TOP, TRACK_TOP, nm, split  # noqa: E402
 
 # device sizes in um, as in spice/wta.spice
 M7_W, M7_L = 80, 1
@@ -33,19 +33,7 @@ SEGMENT_MAX = 40
 PORTS = ["in0", "in1", "in2", "in3", "reset", "vc", "vcg", "o0", "o1", "o2", "o3",
          "vbn", "sleep", "vdd", "vss"]
 
-HEAD = 2160
 RESISTOR_SPACE = 600
-IMPLANT_MARGIN = 200
-
-
-def nm(value):
-    return int(round(value * 1000 / 5)) * 5
-
-
-def split(total, count):
-    # equal parts on the 10 nm grid, the last one taking the remainder
-    base = nm(total) // count // 10 * 10
-    return [base] * (count - 1) + [nm(total) - base * (count - 1)]
 
 
 def even_count(total, limit):
@@ -70,8 +58,6 @@ class Wta(Core):
         super().__init__()
         self.cell.name = "wta"
         self.ports = PORTS
-        self.index["polyres"] = self.layout.layer(66, 13)
-        self.index["rpm"] = self.layout.layer(86, 20)
         self.flip = None
 
     # rows below the channel are drawn in row coordinates and mirrored about y = flip
@@ -115,35 +101,6 @@ class Wta(Core):
         l = max(unit[1] for unit in units.values())
         dummy = self.fet(width, l, rail, rail, rail)
         return [dummy] + devices + [dummy]
-
-    # one vertical res_high_po segment, heads at y 0 and y HEAD + length
-    def segment(self, x0, width, length, bottom_net, top_net):
-        top = 2 * HEAD + length
-        self.box("poly", x0, 0, x0 + width, top)
-        self.box("polyres", x0, HEAD, x0 + width, HEAD + length)
-
-        # 0.19 by 2 um slots, each head's drop on its own side
-        offset = min(600, (width - 400) // 2)
-        for low, net, x in ((0, bottom_net, x0 + width // 2 - offset),
-                            (HEAD + length, top_net, x0 + width // 2 + offset)):
-            slot = 120 if low == 0 else low + 40
-            for sx in self.column_of(x0 + 80, x0 + width - 80, 190, 710):
-                self.box("licon", sx - 95, slot, sx + 95, slot + 2000)
-            self.box("li", x0, slot - 80, x0 + width, slot + 2080)
-            for mx in self.column(x0 + 200, x0 + width - 200):
-                for my in self.column(low + 300, low + HEAD - 300):
-                    self.square("mcon", mx, my, CONTACT)
-            self.box("m1", x0 + 50, low + 120, x0 + width - 50, low + HEAD - 120)
-            y = low + HEAD // 2
-            self.square("via1", x, y, 150)
-            self.drops.append((x, y, net))
-        return top
-
-    def column_of(self, low, high, size, pitch):
-        count = max(1, (high - low - size) // pitch + 1)
-        span = (count - 1) * pitch
-        start = (low + high) // 2 - span // 2
-        return [start + i * pitch for i in range(count)]
 
     def resistor_array(self, x0, resistors, rail):
         """resistors: name -> (w, l, net_a, net_b); returns the array's right edge"""

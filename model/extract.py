@@ -5,6 +5,7 @@ the model with the transistors on the 4% and 1.5% vectors."""
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,10 +43,10 @@ COMPARATOR_TOP_UA = 8.0
 COMPARATOR_STEP_UA = 0.05
 RELEASE_NS = 30.0
 DELAY_STOP_NS = 150.0
-# wake as the sequencer drives it: sleep falls with en and boost rises with it for 23 cycles
+# wake as the sequencer drives it: sleep falls with en and boost rises with it for 36 cycles
 SLEEP_FALL_NS = 20.0
 BOOST_DELAY_NS = 0.0
-BOOST_NS = 460.0
+BOOST_NS = 720.0
 WAKE_STOP_NS = 2000.0
 WAKE_BAND = 0.005
 
@@ -475,7 +476,7 @@ def wake_deck(corner):
         "xcascode probe_tail_drain probe_vbpc probe_tail_source vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 "
         "ad=3.12 as=3.12 pd=17.56 ps=17.56",
         "vsink probe_sink_drain 0 0.35",
-        "xsink probe_sink_drain probe_vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        "xsink probe_sink_drain probe_vbn 0 0 sky130_fd_pr__nfet_01v8 w=6.65 l=11 ad=1.93 as=1.93 pd=13.88 ps=13.88",
     ]
     control = ["save i(vanalog) i(vtail) i(vsink)",
                f"tran 0.5n {WAKE_STOP_NS}n 0 2n",
@@ -592,25 +593,20 @@ def run_model(folder, params, vectors_by_set, vdd):
 # extraction
 
 def extract(corner):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return extract_with(corner, pool)
+
+
+def extract_with(corner, pool):
     folder = corner.folder
     values = {"law_centre_v": LAW_CENTRE_V, "vdd_fit": corner.vdd}
     figures = {}
 
-    # distance law
+    # the law sweep and the wake depend on no other fit, so they run beside the chain below,
+    # each ngspice on one thread
     text, levels = law_deck(corner)
-    run_ngspice(folder, "law", text)
-    points = []
-    for index, t_level in enumerate(levels):
-        sweep = read_sweep(folder / f"law_{index}.txt", ["v-sweep", "current"], rows=len(levels))
-        if not np.allclose(sweep["v-sweep"], levels, atol=1e-6):
-            raise ExtractError(f"law_{index}.txt: x does not follow the grid")
-        points += [(x_level, t_level, current) for x_level, current in zip(levels, sweep["current"])]
-    points = np.array(points)
-    coefficients, law_error = fit_law(points[:, 0], points[:, 1], points[:, 2])
-    values.update(coefficients)
-    figures["law_fit_error_ua"] = law_error
-    write_csv(folder / "law.csv", ["x_v", "t_v", "current_ua", "fit_ua"],
-              np.column_stack([points, law_current(coefficients, points[:, 0], points[:, 1])]))
+    law_run = pool.submit(run_ngspice, folder, "law", text)
+    wake_run = pool.submit(run_ngspice, folder, "wake", wake_deck(corner))
 
     # dividers
     run_ngspice(folder, "divider", divider_deck(corner))
@@ -672,8 +668,23 @@ def extract(corner):
               np.column_stack([1e9 * sweep["time"], sweep["reset_v"]]
                               + [sweep[f"win{row}_v"] for row in range(ROWS)])[::step])
 
+    # distance law
+    law_run.result()
+    points = []
+    for index, t_level in enumerate(levels):
+        sweep = read_sweep(folder / f"law_{index}.txt", ["v-sweep", "current"], rows=len(levels))
+        if not np.allclose(sweep["v-sweep"], levels, atol=1e-6):
+            raise ExtractError(f"law_{index}.txt: x does not follow the grid")
+        points += [(x_level, t_level, current) for x_level, current in zip(levels, sweep["current"])]
+    points = np.array(points)
+    coefficients, law_error = fit_law(points[:, 0], points[:, 1], points[:, 2])
+    values.update(coefficients)
+    figures["law_fit_error_ua"] = law_error
+    write_csv(folder / "law.csv", ["x_v", "t_v", "current_ua", "fit_ua"],
+              np.column_stack([points, law_current(coefficients, points[:, 0], points[:, 1])]))
+
     # standby current from the operating point with sleep high, wake from there
-    run_ngspice(folder, "wake", wake_deck(corner))
+    wake_run.result()
     sweep = read_sweep(folder / "wake.txt", ["time", "supply_ua", "tail_ua", "sink_ua"])
     values["standby_ua"] = sweep["supply_ua"][0]
     # the run's last step can land off the waveform, so the settled value is the mean of the

@@ -5,7 +5,7 @@ module sequencer #(
     parameter int EVAL_CYCLES       = 5,
     parameter int FAST_RESET_CYCLES = 1,
     parameter int FAST_EVAL_CYCLES  = 3,
-    parameter int BOOST_CYCLES      = 23,
+    parameter int BOOST_CYCLES      = 36,
     parameter int WAKE_CYCLES       = 48
 ) (
     input  logic       clk,

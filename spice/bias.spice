@@ -1,7 +1,8 @@
 .subckt bias iref vbn vbpk vbp vbpc sleep awake boostb vdd vss
 
 * reference diode
-* unit nfet_01v8 w=5 l=8 at 5 uA, shared with m3 and the vbn sinks elsewhere
+* unit nfet_01v8 w=5 l=8 at 5 uA, shared with the vbn sinks. m3 uses a larger unit of the same
+* current, whose ratio to this one is within 1.5% at the three corners and only sets ib
 xm6a iref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm6b iref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm6c iref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -85,7 +86,7 @@ xsvbpc vbpc awake vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 
 xlbnc vbnc boostb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * line capacitors
-xcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* none on vbn: the m3 and m6 gates hold it to vss, and more gate there slows the wake
 xcbnc vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcbpk vdd vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -47,7 +47,7 @@ xt2_2 o2 n2 vc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 xt2_3 o3 n3 vc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail
-* 8/5 of the vbn unit (w=5 l=8 at 5 uA), 8 uA
+* 8/5 of the vbn unit's 5 uA, 8 uA
 xtail vc vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reset switches

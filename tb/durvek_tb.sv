@@ -13,7 +13,7 @@ module durvek_tb;
     localparam int EVAL_CYCLES = 5;
     localparam int FAST_RESET_CYCLES = 1;
     localparam int FAST_EVAL_CYCLES = 3;
-    localparam int BOOST_CYCLES = 23;
+    localparam int BOOST_CYCLES = 36;
     localparam int WAKE_CYCLES = 48;
 
     real        vdd = 1.8;

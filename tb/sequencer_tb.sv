@@ -60,7 +60,7 @@ module sequencer_tb;
         #0.1;
         check(sleep === 1'b0, "sleep low as soon as en and rst_n are high");
         while (ready !== 1'b1) begin
-            check(boost === (wake_edges < 23), $sformatf("boost %b at wake edge %0d", boost, wake_edges));
+            check(boost === (wake_edges < 36), $sformatf("boost %b at wake edge %0d", boost, wake_edges));
             check(wta_reset === 1'b1 && valid === 1'b0, "wta_reset held and valid low while waking");
             @(posedge clk);
             #1;
