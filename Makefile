@@ -95,7 +95,7 @@ datasheet-plots:
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN) --model-run build/model_params
 
 datasheet-table:
-	$(PYTHON) scripts/datasheet_table.py $(DATASHEET_RUN) $(if $(DATASHEET_NAME),--name "$(DATASHEET_NAME)")
+	$(PYTHON) scripts/datasheet_table.py $(DATASHEET_RUN) --offsets --readme README.md $(if $(DATASHEET_NAME),--name "$(DATASHEET_NAME)")
 
 # the model bench at every corner, its parameter tables into model/params
 MODEL_PARAMS_OUT ?= build/model_params
