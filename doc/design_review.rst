@@ -52,8 +52,9 @@ Architecture review
      - Row settling is worst at ff_hot, where node A slews on the return
        step.
      - moderate
-     - Node A 0.39 pF, IK 4 uA, row_step runs both edges.
-     - Locked row row_settling: 48.7 ns worst (ss_cold), with
+     - Node A 0.39 pF with 20 kOhm in series (a zero near the
+       crossover), IK 4 uA, row_step runs both edges.
+     - Locked row row_settling: 28.0 ns worst (ff_hot, rise edge), with
        the core, cells and winner-take-all extracted.
    * - 5
      - Body effect on the cell pair takes the dcell headroom at ss_cold.
@@ -320,10 +321,10 @@ no topology, so no further architecture review was held for them.
      - serious
      - Project rows row_settling_window and wta_release at 40 ns, and
        the dead band read at 60 ns as well as 100 ns.
-     - row_settling_window (48.7 ns worst) and wta_release
-       (47.7 ns worst) are not met and stand in signoff/pending
-       with their attempts. The drawn winner-take-all's node charge sets
-       both. wta_deadband_60ns 2.83% of IB worst (stretch).
+     - row_settling_window is met (28.0 ns worst). wta_release
+       (44.4 ns worst) is not met and stands in signoff/pending
+       with its attempts; the drawn winner-take-all's node charge sets
+       it. wta_deadband_60ns 2.56% of IB worst (stretch).
    * - 23
      - About 160 more mismatch samples, six more classify runs and the
        extracted netlists would take CI past its 30 minute aim.
@@ -331,7 +332,9 @@ no topology, so no further architecture review was held for them.
      - mismatch_wta sweeps 81 points where it swept 801, the 1.5% run
        shares its deck with classify, and the README lists each
        testbench's time in the CI run.
-     - .ci/run on 8 cores: 22.3 minutes (README).
+     - .ci/run on 8 cores: 22.3 minutes when this was written; the
+       README gives the time of the run it names, with each
+       testbench's time.
    * - 24
      - Items 3, 4 and 10 of this table still gave figures of earlier
        designs.
@@ -389,13 +392,13 @@ findings of the earlier review, items 28 to 40 those of this one.
        phase margin 12.7% above its limit.
      - moderate
      - A fast sequence (reset one cycle, 80 ns window, strobe to valid
-       140 ns). Node a's MIM went to 18 by 18 um for the margin. Row
-       settling is set by the comparators' kick on the shared vbn, and a
-       separate gate line for the load, which fixed it, broke the wake
-       and was taken out (doc/failures.rst).
-     - strobe_to_valid_fast 140.2 ns worst (the 125 ns goal is not
-       met), row_loop_margin_goal 72.5 deg worst. row_settling_goal
-       (36.6 ns against 30 since the comparator clamp) stands in signoff/pending.
+       140 ns). Node a's MIM went to 18 by 18 um for the margin, which
+       slewed the rise edge; a 14 by 14 um MIM with 20 kOhm in series
+       now gives both the margin and the settling.
+     - strobe_to_valid_fast 139.9 ns worst (the 125 ns goal is not
+       met). Node a's capacitor is now 0.39 pF with 20 kOhm in series,
+       and row_loop_margin_goal reads 80.7 deg worst and
+       row_settling_goal 28.0 ns worst, both met (doc/failures.rst).
    * - 28
      - The asynchronous en reaches the analog part and the logic by
        separate paths. A runt low pulse can stop the bias and only

@@ -451,6 +451,43 @@ Comparator sinks in triode
    supply rose from 0.313 to 0.329 mA (signoff sim of row_step, idd and
    standby at the three corners, schematic comparators).
 
+Rise edge blamed on vbn
+   The 30 ns settling goal was first taken to be held by row 0's own step
+   kicking vbn. With vbn held by a 100 pF capacitor in a scratch run of
+   the extracted row_step at ff_hot the rise edge settled in 39.2 ns
+   instead of 36.6, so the kick was helping. The rise edge was the loop
+   itself: node a slewed at ik over 0.65 pF while the bus dipped 70 mV,
+   and the bus then climbed back at the loop's crossover, its capacitance
+   current showing as overshoot in the row output. A smaller capacitor
+   alone (0.39 pF) gave a 29 ns rise but rang for 37 ns on the fall edge,
+   where m2 carries 4 uA and the bus pole sits lowest, and twice the ik
+   gave 23 and 35 ns. Node a's capacitor now has 20 kOhm in series, a zero
+   near the crossover, with 0.39 pF: 21.8 ns worst (ff_hot, rise edge)
+   with the old m3, 28.0 ns with the larger m3 below, and 80.7 deg of
+   margin worst (ss_cold, 80% input).
+
+Row amplifier offset on a new draw
+   The lead resistors renumber the extracted core, and row_amp_offset
+   drew 0.44% of IB at ss_cold against its 0.4 row, where the earlier draw
+   had given 0.40. The figure had never sat inside its row by more than
+   the 11% standard error of 40 samples. With every vbn unit of the core
+   at w=6.65 l=11 (1.83 times the area, the same current within 1.5% at
+   the three corners) the wake bench read 0.495% of bias error at ready
+   at ss_cold against 0.5, since vbn slews up from zero on the 20 uA of
+   iref and its gate area had grown by two thirds. The m3 sinks alone
+   carry the row-to-row offset, so only they keep the larger unit.
+
+Wake kicked by the m3 channel charge
+   With m3 and m6 at the larger unit, wake_bias_error read 0.36 to 0.51%
+   at tt against 0.5, where it had read 0.03%. The row buses rise on wake
+   while m3 is still in triode, and its channel charge pushed vbn 21%
+   over its settled current about 100 ns after boost ended; the cell tail
+   line then rang past ready. m6 back at w=5 l=8 gave 0.28%, boost held
+   for 36 cycles instead of 23 gave 0.30%, and no vbn line capacitor
+   (the m3 and m6 gates already hold vbn to vss) gave 0.30%. All three
+   together give 0.15% on the first crowded vector at tt and 0.11% on the
+   fourth (scratch runs of the extracted wake deck).
+
 Wake bench's settled value read too early
    With the clamp, the tail probe at tt still moved 0.35% in the last
    200 ns of the wake run, over the bench's own 0.25% check, because the
@@ -478,6 +515,27 @@ CI time
    longest runs first. The same reltol on the classify benches gave the
    same decisions but read strobe to valid 0.3 ns early with ripple on,
    so they keep the project's 1e-4.
+
+Wake run shortened at one corner only
+   To cut CI time, en was moved from 600 to 200 ns into the wake run. At
+   ss_cold the figures stayed the same, but at tt and ff_hot the cell
+   tail probe still moved 0.25 to 3% between 90 and 190 ns, because the
+   operating point leaves vbp short of its standby level and the w=1
+   pull takes hundreds of ns to bring it there. The bench's own decay
+   check then failed eight of twelve runs in CI. en is back at 600 ns.
+
+CI time on a slower host
+   The first CI run with the lead resistors took 65 minutes, against
+   28 to 32 for the previous design on an earlier host. The idd bench
+   of both designs, run side by side on one host under the same load,
+   took 3 min 10 s and 3 min 12 s, and row_step at ff_hot alone took
+   2.6 minutes here against 1.2 minutes a corner in the earlier CI table
+   under load, so the host, not the design, sets the difference. The
+   drawn blocks' sign-offs now run beside the macro's (dcell.toml alone
+   takes 3.5 minutes), and the model bench runs its law sweep and wake
+   beside its other decks (3.1 instead of 4.5 minutes a corner, the
+   same parameters line for line), which shortens the faults check
+   that reruns it.
 
 Sequencer leakage at the fast, hot Liberty corner
    With the fast sequence's second stage moved to the falling edge, the

@@ -33,24 +33,24 @@ Budget
      - ff_hot
      - Row limit
    * - Distance cells, four a row, x = t
-     - 0.48
-     - 0.57
-     - 0.41
+     - 0.33
+     - 0.39
+     - 0.28
      - 0.95
    * - Distance cells, 40% of full difference
-     - 0.60
-     - 0.77
-     - 0.49
+     - 0.45
+     - 0.58
+     - 0.36
      - 0.95
    * - Distance cells, full difference
-     - 0.53
-     - 0.53
-     - 0.49
+     - 0.45
+     - 0.52
+     - 0.39
      - 0.95
    * - Row amplifier, two rows
-     - 0.33
-     - 0.40
-     - 0.27
+     - 0.18
+     - 0.22
+     - 0.15
      - 0.4
    * - Winner-take-all cell with its input mirror
      - 0.99
@@ -59,18 +59,18 @@ Budget
      - 0.75
    * - Comparator trip current
      - 0.92
-     - 1.17
-     - 0.77
+     - 1.16
+     - 0.78
      - 1.8
    * - Sum in quadrature, cells at their worst distance
-     - 1.20
-     - 1.31
+     - 1.11
      - 1.16
+     - 1.09
      - 1.33 (budget)
    * - 4% gap in sigmas of the sum
-     - 3.3
-     - 3.1
+     - 3.6
      - 3.4
+     - 3.7
      - at least 3
 
 The dividers have no testbench of their own in this budget. Their
@@ -86,23 +86,28 @@ the 8 uA tail, far above the trip.
 New draws and the fast window
 -----------------------------
 
-The figures above are from the clean-clone run of commit 3970a5a, whose
-cells, row amplifier and winner-take-all draws equal those of e72c5ea
-(the comparator clamp added after them changed only the comparators'
-own draws). The
-standby pulls added to the drawn winner-take-all renumber its extracted
-devices, so each fixed seed now draws a different sample of the same
-matched devices. The cells' and row amplifier's figures moved as well,
-by about their standard error. The
-winner-take-all's figure moved from 0.65 to 0.68% of IB to 0.98 to
-1.01% with its matched devices unchanged, and its schematic gives 0.87%
-at ff_hot over 16 samples with and without the pulls, so the 0.75% row
-held on one draw only and now stands in signoff/pending. The sum still
-sits under 1.33%, but sample 20 draws a winner-take-all offset of 2.8% of
-IB, and in decision_mismatch that sample leaves crowded vector 0
-undecided at the 100 ns read at tt and ff_hot. The fast sequence reads
-80 ns after release, and 5 of 40 samples at ff_hot and 1 at tt leave a
-crowded vector undecided there. Both rows stand in signoff/pending.
+The figures above are from the CI run that the README names. The
+core's lead resistors and its larger m3 renumber its extracted devices,
+so each fixed seed draws a new sample of the core, the cells and the
+dividers in the whole-path benches; the winner-take-all's own bench draws
+as before and gives the same 0.98 to 1.01% of IB. On the first draw of
+the re-extracted core, with m3 still at w=5 l=8, the row amplifier read
+0.44% at ss_cold, where the draw before had given 0.40: the figure had
+sat on its 0.4 row within the 11% standard error of 40 samples. m3 now
+has 1.83 times the area at the same current, which should scale the row
+amplifier's sigma by 0.74 (to about 0.30 to 0.33%); this draw gives
+0.22%. The m3 share alone was not worked out from the kit's mismatch
+coefficients. m6 and the vbn line capacitor changed with the wake
+(doc/failures.rst), which renumbered the core once more, so the cells'
+figures above are another draw than the first run of the new core.
+
+The winner-take-all's 0.98 to 1.01% holds the sum near 1.1 to 1.2% of
+IB, but in decision_mismatch at ff_hot sample 21 leaves one crowded
+vector with no comparator high at the 100 ns read, and at the fast
+sequence's 80 ns read four samples (5, 6, 13 and 21) do. Those decisions
+come 86 to 89 ns after release, or not at all in the run (sample 21), and
+none names a wrong index. Every sample at tt and ss_cold decides all four vectors in both
+sequences. Both rows stand in signoff/pending.
 
 Dead band
 ---------
@@ -122,26 +127,26 @@ sequencer's window) and 60 ns after release.
      - ff_hot
      - Limit
    * - 100 ns (the sequencer's window)
-     - 1.70
-     - 1.56
-     - 1.97
+     - 1.60
+     - 1.51
+     - 1.88
      - 2.0
    * - 60 ns
-     - 2.38
      - 2.15
-     - 2.83
+     - 2.01
+     - 2.56
      - 2.5 (stretch, not met at ff_hot)
 
 A decision fails when the offsets take the gap below the dead band, so
 the margin is the gap less the dead band: the bare 4% gap less the
-dead band lies at 2.3, 2.1 and 2.2 sigma of the sum at tt, ss_cold and
-ff_hot, and the crowded vectors' own gaps less the dead band at 3.0, 3.0
-and 2.4 sigma. The dead band, not the offsets, now takes the larger share
-of the gap.
+dead band lies at 2.2, 2.1 and 1.9 sigma of the sum at tt, ss_cold and
+ff_hot, and the crowded vectors' own gaps less the dead band at 2.8, 3.0
+and 2.2 sigma. The dead band, not the offsets, takes the larger share of
+the gap, and ff_hot has the least left.
 
 decision_mismatch, the whole-path testbench with ripple, decided all four
-crowded vectors right in every one of 40 samples at each corner
-(160 of 160 decisions at each corner). Before the winner-take-all was drawn, 16 samples of the
+crowded vectors right in every one of 40 samples at tt and ss_cold, and
+in 39 of 40 at ff_hot. Before the winner-take-all was drawn, 16 samples of the
 classify testbench with ripple at tt decided 128 of 128 vectors right
 (doc/classify_mismatch.rst); that record was not run again.
 

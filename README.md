@@ -42,109 +42,132 @@ from the input pins and the sequencer's clock is gated, and ready rises
 
 ## Results
 
-Figures from the whole `signoff run` of each configuration in .ci/run on a
-clean clone of commit 3970a5a, worst over the corners tt (1.8 V, 27 C),
-ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 105 C). The core (row
-amplifiers and bias), the winner-take-all and the distance cell are
-simulated from their layouts as Magic extracts them. The dividers and
-comparators are simulated from their schematics with estimated wire loads.
-Mismatch rows use 40 fixed-seed samples at each of the three corners. The
-model rows compare the real-number model with those transistors at each
-corner. The logic and flow rows run once, since RTL has no process corner
-and the flow times its own slow and fast Liberty corners. signoff's own
-table labels every row of signoff/durvek.toml as met on the schematic,
-while the netlist of each run (cells.spice in its folder) holds the three
-drawn blocks as extracted, so the source column here follows the netlist.
+The table below is written by `make datasheet-table` (scripts/datasheet_table.py) from
+the `signoff run` of signoff/durvek.toml that its first line names. Worst is
+taken over the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot
+(1.89 V, 105 C) and the settings of each row. The core (row amplifiers and
+bias), the winner-take-all and the distance cell are simulated from their
+layouts as Magic extracts them. The dividers and comparators are simulated
+from their schematics with estimated wire loads. Mismatch rows use 40
+fixed-seed samples at each of the three corners. The model rows compare the
+real-number model with those transistors at each corner. The logic and flow
+rows run once, since RTL has no process corner and the flow times its own
+slow and fast Liberty corners. signoff's own table labels every row of
+signoff/durvek.toml as met on the schematic, while the netlist of each run
+(cells.spice in its folder) holds the three drawn blocks as extracted, so
+the source column here follows the netlist. Rows marked stretch gate
+nothing.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| Correct vectors of eight (4% gap), ripple on | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
-| Correct vectors of eight (4% gap), quiet supplies | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
-| Strobe to valid, ripple on | at most 250 ns | 199.9 ns | ff_hot | extracted core, cells, winner-take-all |
-| Row supply sensitivity, DC to 1 MHz | at most 2 uA/V | 0.82 uA/V | ss_cold, full distance | extracted core, cells, winner-take-all |
-| Row gain error, 0 to 80% of IB | at most 2% | 0.11% | ff_hot | extracted core, cells, winner-take-all |
-| Row 1% settling, both edges | at most 50 ns | 36.6 ns | ff_hot | extracted core, cells, winner-take-all |
-| Row loop phase margin, 0 and 80% input | at least 60 deg | 72.5 deg | ff_hot, 80% | extracted core, cells, winner-take-all |
-| Winner-take-all phase margin, 4 and 16 uA | at least 45 deg | 52.2 deg | ff_hot, 4 uA | extracted winner-take-all |
-| Row output sigma at zero input, 40 samples at tt | at most 0.667% of IB | 0.29% of IB | tt | extracted core and winner-take-all |
-| Supply current over an evaluation | at most 0.5 mA | 0.32 mA | tt | extracted core, cells, winner-take-all |
-| Model against transistors on row output current | at most 3% of IB | 0.064% of IB | ss_cold | model against the extracted blocks |
-| Vectors where model and transistors name different winners | at most 0 | 0 | every corner | model against the extracted blocks |
-| 1.5% vectors right on the model (stretch) | at least 8 | 8 | every corner | model |
-| Failed checks of the logic bench around the model | at most 0 | 0 of 2776 | once | RTL and model |
-| Unknown outputs after reset in Icarus | at most 0 | 0 | once | RTL |
-| Routing violations of the sequencer | at most 0 | 0 | once | routed layout |
-| Worst slack, slow corner, 5% derate | at least 0 ns | 0.856 ns | ss, 100 C, 1.60 V | routed layout |
-| Worst slack, fast corner, 5% derate | at least 0 ns | 0.135 ns | ff, -40 C, 1.95 V | routed layout |
-| Cell offset, two rows of four, sigma (x = t, 40%, full difference) | at most 0.95% of IB | 0.77% of IB | ss_cold, 40% | extracted core, cells, winner-take-all |
-| Row amplifier offset, two rows, sigma | at most 0.4% of IB | 0.40% of IB | ss_cold | extracted core, cells, winner-take-all |
-| Winner-take-all offset with input mirror, sigma | at most 0.75% of IB | 1.01% of IB, not met | ff_hot | extracted winner-take-all |
-| Comparator trip, sigma | at most 1.8% of IB | 1.17% of IB | ss_cold | schematic |
-| Crowded vectors right in every mismatch sample | at least 4 of 4 | 3 of 4, not met | sample 20 at tt and ff_hot | extracted core, cells, winner-take-all |
-| Row settling inside the shorter window | at most 40 ns | 36.6 ns | ff_hot | extracted core, cells, winner-take-all |
-| Winner-take-all phase margin held 20% inside its limit | at least 54 deg | 52.2 deg, not met | ff_hot, 4 uA | extracted winner-take-all |
-| Divider error 100 ns after a 0.6 V step | at most 1 mV | 0.36 mV | ss_cold | extracted core, cells, winner-take-all |
-| Winner-take-all release to settled comparators | at most 40 ns | 44.4 ns, not met | ff_hot | extracted winner-take-all |
-| Dead band, lead over three tied rows, 100 ns read | at most 2% of IB | 1.88% of IB | ff_hot | extracted winner-take-all |
-| Dead band, 60 ns read (stretch) | at most 2.5% of IB | 2.56% of IB, not met | ff_hot | extracted winner-take-all |
-| 1.5% vectors right on transistors, ripple on (stretch) | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
-| Comparators high on a tie at 16 uA | at most 0 | 0 | every corner | extracted winner-take-all |
-| Analog vdd current in standby | at most 2 uA | 1.54 uA | ff_hot | extracted core, cells, winner-take-all |
-| Largest input pin current in standby | at most 0.1 uA | 0.0035 uA | tt | extracted core, cells, winner-take-all |
-| Sequencer supply in standby, typical, slow and fast Liberty corners | at most 2 uA | 0.73, 0.64, 1.85 uA | ff, 100 C, 1.95 V | routed layout |
-| en rising to ready | at most 2 us (goal 1 us) | 0.95 us (goal met) | every run | extracted core, cells, winner-take-all |
-| Bias currents off their settled value when ready rises | at most 0.5% | 0.18% | ss_cold, worst of 12 runs | extracted core, cells, winner-take-all |
-| Crowded vector right on the first strobe after ready | at least 1 of 1 a run | 1 of 1 | four vectors at every corner | extracted core, cells, winner-take-all |
-| Strobe to valid, fast sequence, ripple on | at most 150 ns (goal 125) | 139.9 ns | tt and ff_hot | extracted core, cells, winner-take-all |
-| Correct vectors of eight, fast sequence, ripple on | at least 8 | 8 | every corner | extracted core, cells, winner-take-all |
-| Crowded vectors right in every mismatch sample, fast sequence | at least 4 of 4 | 3 of 4, not met | 3 samples at ff_hot, 1 at tt | extracted core, cells, winner-take-all |
-| Row 1% settling goal | at most 30 ns | 36.6 ns, not met | ff_hot | extracted core, cells, winner-take-all |
-| Row loop phase margin goal | at least 72 deg | 72.5 deg | ff_hot, 80% | extracted core, cells, winner-take-all |
+<!-- results: generated by scripts/datasheet_table.py -->
+Figures from the whole signoff run of signoff/durvek.toml in .ci/run on a clean clone of commit 5f3ae9e, whose verdict was SIGNOFF OPEN.
+
+| Row | About | Limit | Worst | Where | Met | Source |
+|---|---|---|---|---|---|---|
+| decision_ripple | correct template on the eight 4% vectors, 100 mV vdd and 50 mV ground ripple | at least 8 vectors | 8 vectors | tt ripple=1 | met | extracted core, cells and winner-take-all |
+| strobe_to_valid | strobe to valid index, with ripple | at most 250 ns | 199.9 ns | ff_hot ripple=1 | met | extracted core, cells and winner-take-all |
+| function_typical | correct template on the eight 4% vectors, quiet supplies, typical corner | at least 8 vectors | 8 vectors | tt ripple=0 | met | extracted core, cells and winner-take-all |
+| function_corners | correct template on the eight 4% vectors, quiet supplies | at least 8 vectors | 8 vectors | tt ripple=0 | met | extracted core, cells and winner-take-all |
+| row_supply_sensitivity | row output change with vdd, DC to 1 MHz | at most 2 uA/V | 0.4047 uA/V | ss_cold distance=1 | met | extracted core, cells and winner-take-all |
+| row_gain | row current gain error, input 0 to 80% of IB | at most 2 % | 0.1135 % | ff_hot | met | extracted core, cells and winner-take-all |
+| row_settling | row output 1% settling after a 0 to 80% of IB input step | at most 50 ns | 28.05 ns | ff_hot | met | extracted core, cells and winner-take-all |
+| row_loop_stability | phase margin of the row amplifier loop at 0 and 80% of IB input | at least 60 deg | 80.71 deg | ss_cold iin_pct=80 | met | extracted core, cells and winner-take-all |
+| wta_loop_stability | phase margin of the winner-take-all loop, winner 4 and 16 uA, runner-up 4% lower | at least 45 deg | 52.22 deg | ff_hot iwin_ua=4 | met | extracted winner-take-all |
+| row_spread | sigma of row output at zero input, untrimmed (3 sigma within 2% of IB) | at most 0.6666 % of IB | 0.2223 % of IB | tt, sigma of 40 samples | met | extracted core and winner-take-all |
+| supply_current | average vdd current over an evaluation | at most 0.5 mA | 0.3218 mA | tt | met | extracted core, cells and winner-take-all |
+| model_row_error | model against transistors on row output current | at most 3 % of IB | 0.0633 % of IB | ss_cold | met | model |
+| model_winner | vectors on which model and transistors name different winners | at most 0 vectors | 0 vectors | tt | met | model |
+| model_gap_1p5 | correct template on the eight 1.5% vectors, on the model | at least 8 (stretch) vectors | 8 vectors | tt | met | model |
+| logic_bench | self-checking sequencer bench around the model, failed checks | at most 0 checks | 0 checks | tt | met | RTL |
+| logic_reset | unknown outputs after reset in Icarus | at most 0 outputs | 0 outputs | tt | met | RTL |
+| flow_route | routing violations of the sequencer after the stock flow | at most 0 violations | 0 violations | tt | met | routed netlist |
+| flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.877 ns | tt | met | routed netlist |
+| flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.148 ns | tt | met | routed netlist |
+| decision_1p5 | eight 1.5% vectors decided right through the whole classifier, ripple on | at least 8 (stretch) vectors | 8 vectors | tt ripple=1 | met | extracted core, cells and winner-take-all |
+| standby_current | vdd current of the analog part with en low, after the bias has decayed | at most 2 uA | 1.538 uA | ff_hot | met | extracted core, cells and winner-take-all |
+| standby_pin_current | largest current into an input pin with en low, pins at 1.2 V | at most 0.1 uA | 0.003451 uA | tt | met | extracted core, cells and winner-take-all |
+| standby_logic_current | sequencer supply current with en low and clk running, power report of the routed block, typical Liberty corner | at most 2 uA | 0.734 uA | tt | met | routed netlist |
+| standby_logic_current_slow | the same at the slow, cold Liberty corner | at most 2 uA | 0.638 uA | tt | met | routed netlist |
+| standby_logic_current_fast | the same at the fast, hot Liberty corner | at most 2 uA | 1.858 uA | tt | met | routed netlist |
+| wake_to_ready | en rising to ready, from a decayed bias, ripple on | at most 2000 ns | 951.5 ns | ff_hot vector=0 | met | extracted core, cells and winner-take-all |
+| wake_to_ready_goal | the same against its 1 us goal | at most 1000 (stretch) ns | 951.5 ns | ff_hot vector=0 | met | extracted core, cells and winner-take-all |
+| wake_bias_error | largest deviation of a cell tail, m3, winner-take-all tail or comparator sink current from its settled value when ready rises | at most 0.5 % | 0.173 % | ff_hot vector=0 | met | extracted core, cells and winner-take-all |
+| wake_decision | crowded 4% vector decided right on the first strobe after ready, one vector a run, ripple on | at least 1 vector | 1 vector | tt vector=0 | met | extracted core, cells and winner-take-all |
+| strobe_to_valid_fast | strobe to valid index in the fast sequence, with ripple | at most 150 ns | 139.9 ns | tt ripple=1 | met | extracted core, cells and winner-take-all |
+| strobe_to_valid_fast_goal | the same against its 125 ns goal | at most 125 (stretch) ns | 139.9 ns | tt ripple=1 | not met | extracted core, cells and winner-take-all |
+| decision_fast | correct template on the eight 4% vectors in the fast sequence, ripple on | at least 8 vectors | 8 vectors | tt ripple=1 | met | extracted core, cells and winner-take-all |
+| decision_mismatch_fast | crowded 4% vectors decided right in the fast sequence's window, ripple on, every mismatch sample | at least 4 vectors | 3 vectors | ff_hot sample 5 | not met | extracted core, cells and winner-take-all |
+| row_settling_goal | row 1% settling, both edges, which sets the fast sequence's input setup time | at most 30 ns | 28.05 ns | ff_hot | met | extracted core, cells and winner-take-all |
+| row_loop_margin_goal | row amplifier loop phase margin at 0 and 80% of IB input, 20% above its 60 deg limit | at least 72 deg | 80.71 deg | ss_cold iin_pct=80 | met | extracted core, cells and winner-take-all |
+| cell_offset | sigma of the difference between two rows of four cells at equal inputs, x = t, 40% and full difference | at most 0.95 % of IB | 0.582 % of IB | ss_cold distance=0.4, sigma of 40 samples | met | extracted core, cells and winner-take-all |
+| row_amp_offset | sigma of the difference between two row amplifiers at equal cell inputs, the cells' own difference added back | at most 0.4 % of IB | 0.2222 % of IB | ss_cold distance=0, sigma of 40 samples | met | extracted core, cells and winner-take-all |
+| wta_offset | sigma of the input difference that balances two winner-take-all cells near 16 uA, input mirrors included | at most 0.75 % of IB | 1.007 % of IB | ff_hot, sigma of 40 samples | not met | extracted winner-take-all |
+| comparator_offset | sigma of the comparator trip current | at most 1.8 % of IB | 1.171 % of IB | ss_cold, sigma of 40 samples | met | schematic |
+| decision_mismatch | crowded 4% vectors decided right through the whole analog path, ripple on, every mismatch sample | at least 4 vectors | 3 vectors | ff_hot sample 21 | not met | extracted core, cells and winner-take-all |
+| row_settling_window | row 1% settling, both edges, inside the share of the evaluation window that a shorter sequence leaves | at most 40 ns | 28.05 ns | ff_hot | met | extracted core, cells and winner-take-all |
+| wta_loop_margin | winner-take-all loop phase margin at 4 and 16 uA, held 20% inside its 45 deg limit | at least 54 deg | 52.22 deg | ff_hot iwin_ua=4 | not met | extracted winner-take-all |
+| divider_settling | divided node error 100 ns after a 0.6 V pin step, real fan-out | at most 1 mV | 0.3785 mV | ss_cold | met | extracted core, cells and winner-take-all |
+| wta_release | winner-take-all reset release to settled comparators, strongest, weakest and crowded winner, ripple on | at most 40 ns | 44.45 ns | ff_hot | not met | extracted winner-take-all |
+| wta_deadband | smallest lead of one row over three tied rivals near 16 uA that trips its comparator alone, read 100 ns after release, ripple on | at most 2 % of IB | 1.877 % of IB | ff_hot | met | extracted winner-take-all |
+| wta_deadband_60ns | the same lead read 60 ns after release, the window of a shorter sequence | at most 2.5 (stretch) % of IB | 2.556 % of IB | ff_hot | not met | extracted winner-take-all |
+| wta_tie | comparators high 100 ns after release when two rows tie at 16 uA | at most 0 comparators | 0 comparators | tt | met | extracted winner-take-all |
+<!-- end results -->
 
 signoff/core.toml, signoff/wta.toml and signoff/dcell.toml end SIGNOFF
-PASS: zero DRC errors in KLayout and Magic, an LVS match, their locked row
-on the extraction at the three corners, and their layout faults caught.
-signoff/durvek.toml holds six rows in signoff/pending, each with its best
-figure and its attempts. row_settling_goal, wta_release and
-wta_loop_margin are tightened project goals whose locked rows are met. A
-clamp on each comparator's x keeps its sink out of triode, whose gate
-charge had kicked the shared vbn, and took row settling from 48.6 to
-36.6 ns worst, so row_settling_window is met again; the rise edge, which
-row 0's own step into vbn sets, keeps the 30 ns goal open
-(doc/failures.rst). wta_offset, decision_mismatch and
-decision_mismatch_fast fall short on the mismatch draw that the drawn
-winner-take-all now gives: its standby pulls renumber its extracted
-devices, so each fixed seed draws anew, and the winner-take-all's offset
-sigma moved from 0.68 to 1.01% of IB with its matched devices unchanged.
-decision_mismatch met 160 of 160 on the earlier draw and now misses one
-crowded vector on sample 20 at tt and ff_hot, the sample with a 2.8%
-winner-take-all offset; a 120 ns window decides it at tt but not at
-ff_hot, where it ties (doc/mismatch_budget.rst).
+PASS in the same CI run: zero DRC errors in KLayout and Magic, an LVS
+match, their locked row on the extraction at the three corners, and their
+layout faults caught. signoff/durvek.toml holds five rows in
+signoff/pending, each with its best figure and its attempts. Every
+other row is met but two stretch rows, which gate nothing:
+strobe_to_valid_fast_goal and wta_deadband_60ns.
 
-The rows from the cell offset down are the project's own, from the
-design review (doc/design_review.rst). The offset rows hold budgets of
-0.95, 0.4 and 0.75% of IB for the cells, row amplifier and
-winner-take-all, which add up to 1.28% in quadrature, under the 1.33% at
-which the 4% gap lies at three sigma. Measured, the sum is 1.20, 1.31 and
-1.16% at tt, ss_cold and ff_hot (doc/mismatch_budget.rst). Before the blocks were drawn, classify over 16
-mismatch samples with ripple decided 128 of 128 vectors right
-(doc/classify_mismatch.rst); that record and the crossing runs
-(doc/crossings.rst) were not run again on the drawn blocks. The
-behavioural model (model/durvek_model.sv) takes its parameters from block
-simulations that the model bench makes at each corner from the extracted
-blocks, and agrees with the transistors on every row output of the eight
-4% vectors. The logic bench (tb/durvek_tb.sv) runs the sequencer's RTL
-around the model, and the flow rows come from the kit's stock OpenROAD
-flow on sky130hd (flow/run_flow.sh). doc/datasheet.md gathers the
-figures and curves, and doc/model_records.rst holds the decision against
-the distance gap and the yield under the mismatch budget, both run on the
-model.
+Each row amplifier's node a capacitor is now 0.39 pF with 20 kOhm in
+series, which puts a zero near the loop's crossover. Row settling went
+from 36.6 to 28.0 ns worst (ff_hot, rise edge) and the row loop's phase
+margin from 72.5 to 80.7 deg worst, so row_settling_goal is met. The rise
+edge had been taken to be set by row 0's own kick into vbn, but holding
+vbn stiff made it slower: it was the loop's slew and crossover
+(doc/failures.rst). The re-extracted core draws new mismatch samples, and
+row_amp_offset first read 0.44% of IB against its 0.4 row, so the m3
+sinks went from w=5 l=8 to w=6.65 l=11, 1.83 times the area at the same
+current. It now reads 0.22% at ss_cold. Their larger channel charge
+kicked vbn as the buses rose on wake, so boost now lasts 36 cycles
+instead of 23, m6 keeps the w=5 l=8 unit and vbn has no line capacitor
+of its own; wake_bias_error reads 0.17% worst (doc/failures.rst).
+
+wta_release, wta_loop_margin and wta_offset belong to the winner-take-all,
+which is unchanged, and its draws are the same (offset sigma 0.98 to 1.01%
+of IB against 0.75). decision_mismatch and decision_mismatch_fast fall
+short on slow decisions at ff_hot. With the new draws of the core, one
+sample in the normal sequence (21) and four in the fast one (5, 6, 13 and
+21) leave one crowded vector with no comparator high at the read, and
+none gives a wrong index. At tt and ss_cold every sample decides all four vectors in
+both sequences. The cure lies in the winner-take-all's offset and dead
+band (doc/mismatch_budget.rst).
+
+The rows from decision_1p5 down are the project's own, from the design
+review (doc/design_review.rst). The offset rows hold budgets of 0.95, 0.4
+and 0.75% of IB for the cells, row amplifier and winner-take-all, which
+add up to 1.28% in quadrature, under the 1.33% at which the 4% gap lies at
+three sigma. Measured, the sum is 1.11, 1.16 and 1.09% at tt, ss_cold and
+ff_hot (doc/datasheet.md, generated from the same run). Before the blocks
+were drawn, classify over 16 mismatch samples with ripple decided 128 of
+128 vectors right (doc/classify_mismatch.rst); that record and the
+crossing runs (doc/crossings.rst) were not run again on the drawn blocks.
+The behavioural model (model/durvek_model.sv) takes its parameters from
+block simulations that the model bench makes at each corner from the
+extracted blocks, and agrees with the transistors on every row output of
+the eight 4% vectors. The logic bench (tb/durvek_tb.sv) runs the
+sequencer's RTL around the model, and the flow rows come from the kit's
+stock OpenROAD flow on sky130hd (flow/run_flow.sh). doc/datasheet.md
+gathers the figures and curves, and doc/model_records.rst holds the
+decision against the distance gap and the yield under the mismatch
+budget, both run on the model.
 
 ### Drawn blocks
 
 | Block | Script | Area (LVS) | Picture |
 |---|---|---|---|
-| core, four row amplifiers, their bias and standby switches | layout/core.py | 35,467 um2 | doc/core_layout.png |
+| core, four row amplifiers, their bias and standby switches | layout/core.py | 37,213 um2 | doc/core_layout.png |
 | winner-take-all with its four input mirrors | layout/wta.py | 19,101 um2 | doc/wta_layout.png |
 | distance cell, one of the 16 | layout/dcell.py | 2,701 um2 (90.6 by 29.8 um) | doc/dcell_layout.png |
 
@@ -174,29 +197,49 @@ ss_cold by 11 ns, but no row that holds without it fails.
 
 ### Testbench times in the CI run
 
-Summed run time of each testbench over its corners and samples, from the
-file times of its run folders, in the run named above. The whole .ci/run
-took 27.8 minutes on 8 cores (spec check of signoff/durvek.toml 20.7
-minutes, its faults 5.2 minutes), under the specification's 30-minute
-aim; the run of e72c5ea had taken 51.5. The bench clock now comes straight
-from its source, the sequencer benches cap their step at 1 ns, the wake
-count is 48 cycles, decision_mismatch runs at ngspice's default reltol
-(doc/failures.rst), and the rows are listed longest runs first.
+Summed run time of each testbench over its corners, settings and samples,
+from the first to the last file written in each of its run folders, in the
+run named above. Runs share the 8 cores, so a summed figure is CPU time
+under load, not a bench's time alone. The table is written with the
+results table.
 
+<!-- times: generated by scripts/datasheet_table.py -->
 | Testbench | Runs | Minutes, summed |
 |---|---|---|
-| decision_mismatch | 3 corners x 40 samples, both sequences | 60.3 |
-| wake | 3 corners x 4 crowded vectors | 23.5 |
-| classify | 3 corners, ripple on and off | 16.2 |
-| mismatch_cells | 3 corners x 3 distances x 40 samples | 12.4 |
-| mismatch_wta | 3 corners x 40 samples | 10.3 |
-| classify_1p5 | 3 corners, ripple on | 10.1 |
-| classify_fast | 3 corners, ripple on | 7.0 |
-| row_step | 3 corners | 3.6 |
-| standby | 3 corners | 2.6 |
+| decision_mismatch | 120 | 154.1 |
+| wake | 12 | 56.9 |
+| classify | 6 | 50.8 |
+| classify_1p5 | 3 | 25.1 |
+| mismatch_cells | 360 | 22.6 |
+| classify_fast | 3 | 17.0 |
+| row_step | 3 | 16.8 |
+| mismatch_wta | 120 | 15.2 |
+| model | 3 | 14.1 |
+| standby | 3 | 6.7 |
+| flow | 1 | 4.3 |
+| divider_step | 3 | 4.1 |
+| idd | 1 | 3.6 |
+| wta_step | 3 | 3.0 |
+| wta_deadband | 3 | 2.2 |
+| mismatch_comparator | 120 | 1.7 |
+| row_mismatch | 40 | 1.3 |
+| row_dc | 3 | 1.2 |
+| row_supply | 6 | 0.7 |
+| row_loop | 6 | 0.7 |
+| wta_loop | 6 | 0.2 |
+| logic | 1 | 0.0 |
+<!-- end times -->
 
-The model, logic and flow commands and the smaller benches are not in the
-table.
+The whole .ci/run of 5f3ae9e took 58.4 minutes on 8 cores (spec check
+of signoff/durvek.toml 50.9 minutes, its faults 7.2 minutes, the drawn
+blocks' configurations running beside it), which misses the
+specification's 30-minute aim. The previous design's run took 27.8 to
+32.0 minutes on the host of its session. On this host, the idd bench of
+the previous design and of this one took 3 min 10 s and 3 min 12 s side
+by side, and row_step at ff_hot alone took 2.6 minutes against 1.2
+minutes a corner in the earlier table under load, so the host sets most
+of the difference (doc/failures.rst). Each ngspice run of the whole macro
+holds about 450 MB, and eight of them share 8 MB of L3 cache here.
 
 ## Building and running
 
@@ -220,9 +263,10 @@ make flow           # the stock OpenROAD flow on the sequencer, into build/flow
 the parameter tables in model/params, which the logic bench and the
 records use. `make model-records` runs the decision records on the model
 and rewrites doc/model_records.rst. `make datasheet-table` and `make
-datasheet-plots` rewrite the table and curves of doc/datasheet.md from a
-signoff run folder (DATASHEET_RUN, build/signoff/durvek by default) and
-the model bench's folder.
+datasheet-plots` rewrite the tables and curves of doc/datasheet.md, and
+the results and testbench-time tables of this README, from a signoff run
+folder (DATASHEET_RUN, build/signoff/durvek by default) and the model
+bench's folder.
 
 `make crossings` runs the short benches and classify at the crossing corners
 and rewrites doc/crossings.rst; `make classify-mismatch` runs classify over
