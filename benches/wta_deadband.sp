@@ -14,8 +14,10 @@ xref1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 p
 xref2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xref3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* reset, asserted at 5 ns and released at 45 ns, through the sequencer's buffer
-vreset_source reset_source 0 pwl(0 0 5n 0 6n {vdd} 45n {vdd} 46n 0)
+* reset released at 45 ns through the sequencer's buffer, asserted 40 ns before (the normal
+* sequence) or 20 ns before (the fast one)
+.param reset_rise=5n
+vreset_source reset_source 0 pwl(0 0 {reset_rise} 0 {reset_rise+1n} {vdd} 45n {vdd} 46n 0)
 rreset reset_source reset_pin 1k
 creset reset_pin 0 1p
 
@@ -45,9 +47,15 @@ xflop3 vss out3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 save v(vdd) v(vss) v(reset) v(out0) v(out1) v(out2) v(out3)
 
-* bisection on the gap for each read window. The search state is kept in the
-* const plot, since each transient makes a new current plot
-foreach window 60 100
+* bisection on the gap for each read after release: 60 and 100 ns after a 40 ns reset, and
+* 80 ns after the fast sequence's 20 ns reset. The search state is kept in the const plot,
+* since each transient makes a new current plot
+foreach window 60 100 80
+  if $window = 80
+    set rise = 25n
+  else
+    set rise = 5n
+  end
   setplot const
   let low = 0.04u
   let high = 1.2u
@@ -56,6 +64,7 @@ foreach window 60 100
     setplot const
     let gap = 0.5*(low + high)
     alterparam gap = $&gap
+    alterparam reset_rise = $rise
     reset
     tran 0.05n 160n 0 0.2n
 
@@ -115,7 +124,11 @@ foreach window 60 100
     quit 1
   end
   let deadband_pct_ib = 100*high/20u
-  echo "deadband_{$window}ns_pct_ib = $&deadband_pct_ib"
+  if $window = 80
+    echo "deadband_fast_pct_ib = $&deadband_pct_ib"
+  else
+    echo "deadband_{$window}ns_pct_ib = $&deadband_pct_ib"
+  end
 end
 quit
 .endc

@@ -222,8 +222,10 @@ comparator, and ran mismatch on the winner-take-all alone.
        ss_cold, vdd 1.66 V and ground at 25 mV, winner 16.6 uA: M8 has
        0.136 V of VSD against 0.079 V of vdsat.
        wta_step at ss_cold with ripple (crowded winner at 16 uA): 33 ns.
-       Schematic figures before the drawing; T1 is now w=80 over
-       5 kOhm and M8 keeps 61 mV above vdsat on the extraction (item 18).
+       Schematic figures before the drawing; T1 was then w=80 over
+       5 kOhm and M8 kept 61 mV above vdsat on the extraction (item 18).
+       T1 and T2 are now both w=40 (item 47), with the winner node
+       within 4 mV of where it was.
    * - 16
      - The plan's own decision_mismatch figure, 37 of 40 samples, misses
        the project row, and the budget leaves out the dead band in which
@@ -274,7 +276,8 @@ no topology, so no further architecture review was held for them.
        gave 98.6% for crowded vectors at ss_cold.
      - serious
      - Cell pair devices w=6 l=1.5 and tails w=24 l=6, comparator mirror
-       at l=1.5, and the winner-take-all's T1 at w=80 over 5 kOhm. The
+       at l=1.5, and the winner-take-all's T1 at w=80 over 5 kOhm (w=40 with
+       T2 at w=40 since item 47). The
        quadrature sum of cells, row amplifier and winner-take-all is
        0.94 to 1.15% of IB over the three corners (doc/mismatch_budget.rst),
        and the rows cell_offset, row_amp_offset and wta_offset hold
@@ -313,7 +316,8 @@ no topology, so no further architecture review was held for them.
        which stays a schematic (comparator_mirror_swapped).
      - Faults check of signoff/durvek.toml: dcell_small_b_gate_on_x
        fails model_row_error, comparator_mirror_swapped fails wta_tie.
-       wta_input_cap_shorted is kept as a listed miss (README).
+       wta_input_cap_shorted was a listed miss until the compact
+       drawing; it now fails wta_loop_margin at every corner (item 43).
    * - 22
      - A shorter evaluation sequence spends the window that offset
        repairs may take. Earlier repairs pushed row settling to 51 to
@@ -529,3 +533,120 @@ findings of the earlier review, items 28 to 40 those of this one.
      - Faults check of signoff/durvek.toml in the clean-clone run of
        3970a5a: all five caught, standby_iref_switch_polarity by
        standby_current and sequencer_ready_early by logic_bench.
+
+Review of the winner-take-all's resolution
+------------------------------------------
+
+Held once the standby and fast modes had landed. The winner-take-all's
+netlist and extraction, its dead band, offset and decision testbenches
+and the mismatch budget were read, and classify was run on vector sets
+that are not in the project. Items 41 to 50 are its findings 20 to 29 in
+that order. The fixes change sizes and the drawing and no topology: a
+cascode on T1 and a self-excitatory copy of each output were simulated
+and not built (doc/failures.rst), so no architecture review was held for
+them. Figures are from the run that the README names, on the extracted
+winner-take-all, unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 41
+     - The decision's margin under mismatch is 1.8 to 2.0 sigma: the
+       bare 4% gap less the dead band over the quadrature sum of the
+       path's sigmas. Crowded vectors go undecided on the samples whose
+       winner-take-all offset disfavours the winning row.
+     - serious
+     - The dead band is cut by halving T1's gate area and by the compact
+       drawing (items 43 and 47). The rest of the margin is left to the
+       calibration of the offset after the cells, which is the next
+       step. wta_deadband_goal and wta_deadband_fast hold the dead band
+       to 1.2% of IB in both sequences.
+     - wta_deadband 1.20 to 1.51% at the 100 ns read (1.51 to 1.88
+       before), wta_deadband_fast 1.42 to 1.74%. Both goal rows stand in
+       signoff/pending, and so do decision_mismatch and
+       decision_mismatch_fast.
+   * - 42
+     - One 40-sample draw was taken for the block's sigma, and a
+       renumbered extraction drew another.
+     - moderate
+     - Each matched device's share of the winner-take-all offset, from
+       its gm/I and the kit's coefficients, is written beside the
+       sampled figure.
+     - doc/mismatch_budget.rst, the winner-take-all record.
+   * - 43
+     - Each decision node carried about 107 fF of wiring, 7 to 9 fF of
+       it to a neighbouring node, in a 19,101 um2 block.
+     - serious
+     - layout/wta.py redrawn: shared diffusion in every finger pair,
+       one shielded track a node, the MIMs over the input diodes, the
+       resistor joins on metal3 over the arrays.
+     - signoff/wta.toml SIGNOFF PASS at 7,949 um2, 38 fF of wiring on
+       each decision node. wta_release 36.9 ns worst (44.4 before). The
+       input capacitor slip (wta_input_cap_shorted, a patch of
+       layout/wta.py) now fails wta_loop_margin and is a planted fault.
+   * - 44
+     - README and datasheet figures outlived their runs.
+     - moderate
+     - The README's results and testbench-times tables and the
+       datasheet's main and offset tables are written by
+       scripts/datasheet_table.py from the run they name.
+     - tests/test_datasheet_table.py; make datasheet-table.
+   * - 45
+     - The flow's slack moved between two runs of the same RTL.
+     - moderate
+     - The flow runs on one thread with the router's net order fixed
+       (OR_K = 0).
+     - Three runs made outside CI gave the same figures and
+       byte-identical databases. Two runs at two threads also agreed,
+       so the earlier spread was not reproduced.
+   * - 46
+     - Headroom at ss_cold rules out most sizing levers on the offset.
+     - serious
+     - Headroom recorded first along the winner's path. T1 halved with
+       T2 doubled keeps the winner node within 4 mV of before. A
+       cascode on T1 keeps the node where it was but was not built
+       (item 47).
+     - doc/mismatch_budget.rst, the winner-take-all record.
+   * - 47
+     - Cutting the decision node's capacitance costs the Lazzaro loop
+       its margin.
+     - serious
+     - T1's four gates are most of vc's load, so T1 at w=40 moves the vc
+       pole out and gave 8.5 deg on the schematic at ff_hot, which the
+       drawing then spent on a smaller decision node. The price is
+       offset: 1.00 to 1.18% of IB on the schematic at ff_hot over 40
+       samples. A cascode on T1 cut the schematic's dead band to 0.83%
+       but lost 24 to 27 deg of margin at ff_hot, and the decision node
+       capacitance that buys it back returned the dead band to 1.15 to
+       1.42%.
+     - wta_loop_margin 54.9 deg worst (ff_hot, 4 uA), met; the poles
+       in doc/mismatch_budget.rst.
+   * - 48
+     - A three-sigma split set without the untouched blocks' measured
+       sigmas is out of reach.
+     - serious
+     - New rows beside the old ones, whose limits stay. The offset after
+       the cells is left to calibration.
+     - wta_deadband_goal and wta_deadband_fast.
+   * - 49
+     - The fast sequence reads 80 ns after a 20 ns reset, where no dead
+       band was measured.
+     - serious
+     - wta_deadband bisects a third time with the fast sequence's own
+       reset and read.
+     - wta_deadband_fast, 1.42 to 1.74% against 1.2, in
+       signoff/pending.
+   * - 50
+     - A sharper winner-take-all resolves a tie on unequal charge.
+     - serious
+     - The decision nodes' couplings are drawn alike. A self-excitatory
+       output copy that cut the dead band resolved the tie at tt and
+       ss_cold and was not built.
+     - wta_tie 0 at every corner; the coupling table in
+       doc/mismatch_budget.rst.

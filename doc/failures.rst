@@ -303,9 +303,10 @@ T1 degeneration took M8's headroom
    T1 nfet_01v8_lvt w=40 l=0.5 over 8 kOhm lowered the winner-take-all's
    offset, but with T2 narrowed to w=20 for speed the winner node rose
    until M8 had 70 mV of VSD against 85 mV of vdsat at ss_cold in the
-   ripple trough with 16.6 uA. T1 is now w=80 over 5 kOhm, which leaves
+   ripple trough with 16.6 uA. T1 went to w=80 over 5 kOhm, which left
    61 mV above vdsat and an offset near 0.7% of IB, at the cost of drain
-   charge on the input nodes.
+   charge on the input nodes. T1 and T2 are now both w=40 (see Half the
+   T1 gate area cost offset and headroom).
 
 Uneven reset kick resolved a tie
    With 3 by 3 um input capacitors, the tied case of wta_step at ff_hot
@@ -369,6 +370,71 @@ Dead band search bracket in the wrong unit
    The first bisection of wta_deadband started at 0.4 uA, 2% of IB, where
    0.4% was meant, so every gap tried decided and the run stopped on its
    own check. The bracket is now 0.04 to 1.2 uA, 0.2 to 6% of IB.
+
+Winner-take-all resolution
+--------------------------
+
+Each figure in this section is from the winner-take-all's schematic at
+ff_hot with its comparators (signoff sim on wta_loop, wta_step and
+wta_deadband with --schematic, run folders not kept), beside the
+schematic of the design as it stood: loop margin at 4 uA 44.8 deg,
+release 28.9 ns and dead band at the 100 ns read 1.38% of IB.
+
+A cascode on T1 took the loop's margin
+   A cascode between each decision node and T1's drain (nfet_01v8_lvt
+   w=20 or w=5, l=0.5, gate on an ideal 0.8 V) cut the dead band to 0.83%
+   (0.74% at tt), because T1's drain left the decision node and the loop's DC
+   gain rose from 30 to 38 dB. The margin fell to 18 to 21 deg. Moving
+   50 fF onto a decision node raised it by 11 deg, 50 fF on T1's drain
+   cost 6 deg and 50 fF on vc under 1 deg, so the loss was the decision
+   node's smaller capacitance and a pole at T1's drain. Buying the margin
+   back with 8 by 8 and 10 by 10 um MIMs gave 36 and 43 deg at dead bands
+   of 1.15 and 1.42%, no better than without the cascode. A fixed 2 or
+   3 uA sink beside T1 under the cascode left the margin at 20 to 23 deg.
+   The cascode was not built.
+
+A larger tail slowed the decision
+   A 16, 24 or 32 uA tail with T2 scaled to keep its VGS and the
+   comparators' trip kept at 62.5% of the tail raised the margin by 5 to
+   10 deg with the cascode, but the wider T2 gates on the decision nodes
+   and the larger comparator inputs gave dead bands of up to 1.65%, and
+   no setting reached 54 deg under 1.33%.
+   Without the cascode a 12 or 16 uA tail gave 47.0 and 49.0 deg at 1.51
+   and 1.60%. Not built.
+
+More T1 degeneration left T1 and M8 out of saturation
+   With the cascode, T1 at w=30 or w=40 over 9.4 or 12.6 kOhm reached 48
+   to 53 deg at ff_hot with dead bands of 0.97 to 1.24%, but at ss_cold
+   with 16 uA on the winner T1 had 35 mV of VDS against a 51 mV vdsat,
+   the loop gain fell from 31 to 5 to 15 dB and the crowded case of
+   wta_step never settled. Not built.
+
+Half the T1 gate area cost offset and headroom
+   T1 at w=40 over 5 kOhm, without a cascode, gave 51.1 deg, 1.24% and
+   25.9 ns, since its four gates are most of vc's load. It raised the
+   offset from 1.00 to 1.18% of IB (mismatch_wta, 40 samples at ff_hot on
+   the schematic) and lifted the winner node by 29 mV at ss_cold with
+   16 uA, which M8 cannot spare in the ripple trough. T2 at w=40 lowers
+   its VGS by as much (the node within 4 mV of before), and that pair is
+   built: 53.3 deg, 1.42% and 33.8 ns on the schematic, so the margin
+   now lets the drawing carry less capacitance on the decision nodes.
+
+Self-excitation resolved a tie
+   A small pfet copy of each comparator's input diode feeding its own
+   decision node (0.03 to 0.07 of the diode's current) cut the dead band
+   at the 100 ns read to 0.52 to 0.88% at ff_hot, since it cancels part
+   of the decision nodes' differential conductance. At tt and ss_cold even
+   the 0.03 copy made the two tied rows of wta_step latch onto the row
+   that had won before reset, one comparator high, and the 0.07 copy did
+   so at ff_hot. The conductance it must stay under moves with corner
+   more than the copy does. Not built.
+
+Fast read selected by a string in the dead band deck
+   The first dead band deck with the fast sequence's timing looped over
+   "60 100 fast" and tested the word in an if. ngspice read fast as a
+   vector, found none, and every later measure came back empty. The
+   loop now runs over the read instants 60, 100 and 80 ns, and 80 ns
+   selects the 20 ns reset.
 
 Standby and wake
 ----------------

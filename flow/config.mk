@@ -30,7 +30,9 @@ export DIE_AREA = 0 0 80 80
 export CORE_AREA = 5 5 75 75
 export PLACE_DENSITY = 0.5
 
+# the detailed router shuffles its nets only for an OR_K above 0, so the seed has no effect while OR_K stays 0
 export OR_SEED = 1
+export OR_K = 0
 
 # no port buffers: the block sits beside the analog part, and their leakage counts in standby
 export DONT_BUFFER_PORTS = 1

@@ -9,7 +9,8 @@ work=$(cd "$work" && pwd)
 export DURVEK_ROOT=$root
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export NUM_CORES=2
+# one thread, so that placement and routing repeat exactly from run to run
+export NUM_CORES=1
 export TMPDIR=/tmp
 
 # stale results would let make skip steps

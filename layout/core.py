@@ -74,15 +74,8 @@ class Core:
         start = (low + high) // 2 - span // 2
         return [start + i * CONTACT_PITCH for i in range(count)]
 
-    # one transistor
-    def mos(self, x0, w, l, drain, gate, source, gap=100):
-        sd = gap + CONTACT + DIFF_ENCLOSURE
-        self.diff_boxes.append(self.box("diff", x0, 0, x0 + 2 * sd + l, w))
-        gate_left = x0 + sd
-        self.box("poly", gate_left, -150, gate_left + l, w + 850)
-
-        # gate head
-        head_y = w + 600
+    # contacts along one gate's head, up to metal1; returns the gate's centre
+    def gate_head(self, gate_left, l, head_y):
         xs = self.column(gate_left + 100, gate_left + l - 100)
         for x in xs:
             self.square("licon", x, head_y, CONTACT)
@@ -93,6 +86,18 @@ class Core:
         centre = gate_left + l // 2
         self.box("m1", min(left - 60, centre - 160), head_y - 150,
                  max(right + 60, centre + 160), head_y + 150)
+        return centre
+
+    # one transistor
+    def mos(self, x0, w, l, drain, gate, source, gap=100):
+        sd = gap + CONTACT + DIFF_ENCLOSURE
+        self.diff_boxes.append(self.box("diff", x0, 0, x0 + 2 * sd + l, w))
+        gate_left = x0 + sd
+        self.box("poly", gate_left, -150, gate_left + l, w + 850)
+
+        # gate head
+        head_y = w + 600
+        centre = self.gate_head(gate_left, l, head_y)
         self.square("via1", centre, head_y, 150)
         self.drops.append((centre, head_y, gate))
 

@@ -32,6 +32,7 @@ OFFSET_ROWS = [
     ("winner-take-all with its input mirror", "wta_offset", True),
     ("comparator trip", "comparator_offset", False),
     ("dead band at the 100 ns read", "wta_deadband", False),
+    ("dead band at the fast sequence's 80 ns read", "wta_deadband_fast", False),
 ]
 TYPICAL = "tt"
 

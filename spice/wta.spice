@@ -29,22 +29,23 @@ xcin2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcin3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * lazzaro cells
-* t1 at w=80 in weak inversion over 5 kOhm. The smaller drop gives m8 about 61 mV of vsd
-* over vdsat at ss, -40 C and the ripple trough with 16.6 uA, and the 40 um2 gate keeps
-* the offset near 0.7% of IB. Its drain load slows release and row settling past 40 ns
-xt1_0 n0 vcg s1_0 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* t1 at w=40 in weak inversion over 5 kOhm. Its four gates are most of vc's load, so half
+* the gate area lifts the loop margin by about 8 deg and lets the decision nodes carry less
+* capacitance. It costs about 18% more offset and 25 mV of vc, which t2 at w=40 gives back:
+* m8 keeps about 75 mV of vsd over vdsat at ss, -40 C and the ripple trough with 16.6 uA
+xt1_0 n0 vcg s1_0 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xr1_0 s1_0 vss vss sky130_fd_pr__res_high_po w=2.85 l=44.7
-xt1_1 n1 vcg s1_1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt1_1 n1 vcg s1_1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xr1_1 s1_1 vss vss sky130_fd_pr__res_high_po w=2.85 l=44.7
-xt1_2 n2 vcg s1_2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt1_2 n2 vcg s1_2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xr1_2 s1_2 vss vss sky130_fd_pr__res_high_po w=2.85 l=44.7
-xt1_3 n3 vcg s1_3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt1_3 n3 vcg s1_3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xr1_3 s1_3 vss vss sky130_fd_pr__res_high_po w=2.85 l=44.7
-* t2 at w=20 halves its gate and miller load on n_k
-xt2_0 o0 n0 vc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xt2_1 o1 n1 vc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xt2_2 o2 n2 vc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xt2_3 o3 n3 vc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* t2 at w=40 so that n_k, and with it m8's headroom, stays where it was with t1 at w=80
+xt2_0 o0 n0 vc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt2_1 o1 n1 vc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt2_2 o2 n2 vc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt2_3 o3 n3 vc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * tail
 * 8/5 of the vbn unit's 5 uA, 8 uA

@@ -164,6 +164,9 @@ comparator_offset,"ff_hot, sigma of 40 samples",1.2
 wta_deadband,tt,1.5
 wta_deadband,ss_cold,1.6
 wta_deadband,ff_hot,1.7
+wta_deadband_fast,tt,2.0
+wta_deadband_fast,ss_cold,2.1
+wta_deadband_fast,ff_hot,2.2
 """
 
 
@@ -179,6 +182,7 @@ def test_offsets_known_answer():
     assert "| cells, worst of x = t, 40% and full difference | 0.40 | 0.50 | 0.60 |" in lines
     assert "| sum in quadrature | 0.40 | 1.30 | 1.00 |" in lines
     assert "| comparator trip | 1.00 | 1.10 | 1.20 |" in lines
+    assert "| dead band at the fast sequence's 80 ns read | 2.00 | 2.10 | 2.20 |" in lines
     values["wta_deadband"] = values["wta_deadband"][:2]
     with pytest.raises(TableError):
         offsets(values, "run")

@@ -117,32 +117,32 @@ PASS in the same CI run: zero DRC errors in KLayout and Magic, an LVS
 match, their locked row on the extraction at the three corners, and their
 layout faults caught. signoff/durvek.toml holds five rows in
 signoff/pending, each with its best figure and its attempts. Every
-other row is met but two stretch rows, which gate nothing:
-strobe_to_valid_fast_goal and wta_deadband_60ns.
+other row is met but one stretch row, which gates nothing:
+strobe_to_valid_fast_goal.
 
-Each row amplifier's node a capacitor is now 0.39 pF with 20 kOhm in
-series, which puts a zero near the loop's crossover. Row settling went
-from 36.6 to 28.0 ns worst (ff_hot, rise edge) and the row loop's phase
-margin from 72.5 to 80.7 deg worst, so row_settling_goal is met. The rise
-edge had been taken to be set by row 0's own kick into vbn, but holding
-vbn stiff made it slower: it was the loop's slew and crossover
-(doc/failures.rst). The re-extracted core draws new mismatch samples, and
-row_amp_offset first read 0.44% of IB against its 0.4 row, so the m3
-sinks went from w=5 l=8 to w=6.65 l=11, 1.83 times the area at the same
-current. It now reads 0.22% at ss_cold. Their larger channel charge
-kicked vbn as the buses rose on wake, so boost now lasts 36 cycles
-instead of 23, m6 keeps the w=5 l=8 unit and vbn has no line capacitor
-of its own; wake_bias_error reads 0.17% worst (doc/failures.rst).
+The winner-take-all is redrawn in 7,949 um2 (19,101 before), with T1 at
+w=40 instead of w=80 and T2 at w=40 instead of w=20. T1's four gates are
+most of the load on vc, so the smaller T1 moves the loop's second pole
+out, and the wider T2 keeps the winner node, and M8's headroom, where it
+was. The drawing spends that margin on decision nodes with 38 fF of
+wiring each instead of about 107 fF, shielded and matched across the
+four within 0.5 fF. wta_release and wta_loop_margin are now met, and the
+dead band read 100 ns after release fell from 1.51 to 1.88% of IB to
+1.20 to 1.51%. The goal rows that three sigma needs, wta_deadband_goal
+and wta_deadband_fast (1.2% in each sequence), are not met: a cascode on
+T1, a larger tail, more T1 degeneration and a self-excitatory output
+copy each cut the dead band on the schematic but lost the loop margin,
+the headroom at ss_cold or the tie (doc/failures.rst). The record of the
+winner-take-all's headroom, offset shares, dead band, loop poles and tie
+is in doc/mismatch_budget.rst (make wta-record).
 
-wta_release, wta_loop_margin and wta_offset belong to the winner-take-all,
-which is unchanged, and its draws are the same (offset sigma 0.98 to 1.01%
-of IB against 0.75). decision_mismatch and decision_mismatch_fast fall
-short on slow decisions at ff_hot. With the new draws of the core, one
-sample in the normal sequence (21) and four in the fast one (5, 6, 13 and
-21) leave one crowded vector with no comparator high at the read, and
-none gives a wrong index. At tt and ss_cold every sample decides all four vectors in
-both sequences. The cure lies in the winner-take-all's offset and dead
-band (doc/mismatch_budget.rst).
+wta_offset reads 0.90 to 0.93% of IB on the new extraction's draw, while
+the matched devices' shares from the kit's coefficients sum to 1.20%, so
+the 0.75 row does not hold and the offset after the cells is left to
+calibration. decision_mismatch and decision_mismatch_fast decide every
+sample at tt and ss_cold in both sequences and fall short at ff_hot
+only, where a crowded vector is left with no comparator high at the read
+and no sample names a wrong index.
 
 The rows from decision_1p5 down are the project's own, from the design
 review (doc/design_review.rst). The offset rows hold budgets of 0.95, 0.4
@@ -168,7 +168,7 @@ budget, both run on the model.
 | Block | Script | Area (LVS) | Picture |
 |---|---|---|---|
 | core, four row amplifiers, their bias and standby switches | layout/core.py | 37,213 um2 | doc/core_layout.png |
-| winner-take-all with its four input mirrors | layout/wta.py | 19,101 um2 | doc/wta_layout.png |
+| winner-take-all with its four input mirrors | layout/wta.py | 7,949 um2 | doc/wta_layout.png |
 | distance cell, one of the 16 | layout/dcell.py | 2,701 um2 (90.6 by 29.8 um) | doc/dcell_layout.png |
 
 The cell stacks pair b under pair a, so that its out strip on metal4
@@ -179,6 +179,7 @@ vertically on one short bus. The array of 16 is not drawn.
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
+| wta_input_cap_shorted | durvek.toml | one input MIM's top plate drawn on vss (layout/wta.py) | wta_loop_margin |
 | comparator_mirror_swapped | durvek.toml | comparator diode and copy widths swapped, trip near 3.2 uA | wta_tie |
 | dcell_tail_b_gate_on_vbpc | durvek.toml | drawn cell's tail b on the cascode bias (layout/dcell.py) | model_row_error |
 | sequencer_start_level | durvek.toml | evaluation started on the strobe level | logic_bench |
@@ -186,14 +187,10 @@ vertically on one short bus. The array of 16 is not drawn.
 | standby_iref_switch_polarity | durvek.toml | iref pull switch gated by awake instead of sleep (layout/core.py) | standby_current |
 | core_unit_on_wrong_row | core.toml | a sink unit of row 1 drawn on the row 0 bus | LVS |
 | row_amp_cap_shorted | core.toml | node A capacitor with both plates on node A, in the schematic | LVS |
-| wta_m8_finger_on_wrong_cell | wta.toml | a finger of one cell's M8 drawn onto another cell's node | LVS |
+| wta_m8_finger_on_wrong_cell | wta.toml | a finger pair of one cell's M8 drawn onto another cell's node | LVS |
 | dcell_large_unit_on_wrong_pair | dcell.toml | pair b's last large finger on pair a's source | LVS |
 | dcell_small_b_gate_on_x | dcell.toml | pair b's small device with its gate on x | LVS |
 
-tests/faults/wta_input_cap_shorted.patch (one input MIM's top plate on
-vss) is a listed miss and no [[fault]]: on the extraction it lowers the
-winner-take-all's margin at 4 uA by 3 to 5 deg and slows release at
-ss_cold by 11 ns, but no row that holds without it fails.
 
 ### Testbench times in the CI run
 
@@ -272,7 +269,12 @@ bench's folder.
 and rewrites doc/crossings.rst; `make classify-mismatch` runs classify over
 16 mismatch samples and rewrites doc/classify_mismatch.rst. Both are slow
 and run by hand. `make layout-png` redraws the pictures of the three drawn
-blocks in doc/ with layout/render.py.
+blocks in doc/ with layout/render.py. `make wta-record` runs the
+winner-take-all's record (headroom, offset shares, dead band by part,
+loop poles, the tie and the decision nodes' coupling) at the three
+corners with scripts/wta_record.py, about five minutes a corner, and
+gathers it into build/wta_record/record.rst, the tables of
+doc/mismatch_budget.rst.
 
 `make dcell-law` sweeps the distance cell on a row of the core at the
 three signoff corners and the five crossings and rewrites the law tables

@@ -200,17 +200,18 @@ Figures from the whole signoff run of signoff/durvek.toml in .ci/run on a clean 
 | wta_tie | comparators high 100 ns after release when two rows tie at 16 uA | 0 | 0 | 0 | at most 0 | comparators | extracted winner-take-all |
 <!-- end rows -->
 
-decision_mismatch and decision_mismatch_fast miss on slow decisions at
-ff_hot only. In the normal sequence sample 21 leaves one crowded vector
-with no comparator high 100 ns after release, and in the fast sequence
-four samples (5, 6, 13 and 21) do so at its 80 ns read. No sample names a wrong
-index, and at tt and ss_cold every sample decides all four vectors in
-both sequences (signoff/pending).
+decision_mismatch and decision_mismatch_fast miss at ff_hot only, where
+a crowded vector is left with no comparator high at the read in sample 12
+in the normal sequence and samples 8, 12 and 19 in the fast one. No sample
+names a wrong index, and at tt and ss_cold every sample decides all four
+vectors in both sequences (signoff/pending).
 
 The rows from decision_1p5 down are the project's own, from the design
-review (doc/design_review.rst). wta_release and wta_loop_margin are not
-met and stand in signoff/pending with their attempts
-(doc/mismatch_budget.rst); the locked rows they tighten are met.
+review (doc/design_review.rst). wta_deadband_goal and wta_deadband_fast
+hold the dead band to 1.2% of IB in each sequence, what three sigma of
+the decision needs once the offset after the cells is calibrated. They
+are not met and stand in signoff/pending with their attempts
+(doc/failures.rst, doc/mismatch_budget.rst).
 signoff's own table labels every row of this configuration as met on the
 schematic, while the netlist of each run (cells.spice in its folder)
 holds the three drawn blocks as extracted, so the source column follows
@@ -222,7 +223,7 @@ and an LVS match.
 | Drawn block | Area (LVS) | Locked row on the extraction | Worst |
 |---|---|---|---|
 | core | 37,213 um2 | core_row_supply_sensitivity, at most 2 uA/V | 0.22 uA/V |
-| winner-take-all | 19,101 um2 | wta_block_loop_stability, at least 45 deg | 52.2 deg |
+| winner-take-all | 7,949 um2 | wta_block_loop_stability, at least 45 deg | 54.9 deg |
 | distance cell | 2,701 um2 | dcell_full_scale, at most 4 uA | 3.26 uA |
 
 The offsets of the decision path at each corner, as sigmas in % of IB
@@ -266,7 +267,13 @@ database one corner at a time, with the flow's extracted parasitics and a
 5% early and late derate, and flow/power.tcl reports its power with
 standby's activity (clk at 50 MHz, every other input static) at three
 Liberty corners. The script fails if a gated register clock pin toggles in
-that report.
+that report. The flow runs on one thread, and its detailed router keeps
+the nets in order (OR_K = 0), so a run repeats exactly. Three runs of this
+RTL in separate folders, made with these settings outside CI, gave the
+same slacks, routing and power figures and byte-identical placed and
+routed databases. Two runs at two threads also agreed with them, so the
+cause of a spread seen earlier between two CI runs (0.856 and 0.135 ns
+against 0.423 and 0.085 ns) was not found.
 
 | Item | Setting |
 |---|---|
@@ -326,9 +333,11 @@ lead resistor folded into four res_high_po segments beside it.
 
 ![Winner-take-all layout](wta_layout.png)
 
-The drawn winner-take-all, 19,101 um2, from layout/wta.py. The pfets and
-their degeneration resistors sit above the track channel and the MIMs,
-reset switches, T1 and T2 arrays and tail below it.
+The drawn winner-take-all, 7,949 um2, from layout/wta.py. The M7 and M8
+finger pairs share their diffusion, with the input MIMs over the first M7
+pair of each cell, between the R7/R8 array above and the node channel
+below. Each decision node runs on one shielded track to the T1, T2 and
+reset switch row, and the R1 array closes the block at the bottom.
 
 ![Distance cell layout](dcell_layout.png)
 
