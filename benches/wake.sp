@@ -55,24 +55,32 @@ let supply_power = -v(vdd) * i(vsupply)
 meas tran wake_energy integ supply_power from=$&en_at to=$&ready_at
 let wake_energy_pj = 1e12 * wake_energy
 
-* settled values one whole number of ripple periods after ready, and four periods before
-* that to show they no longer move. The decision in between kicks vbn by about 0.1%, which
-* the drift figure bounds. The decayed level is read 10 ns before en, clear of the kick
-* that the standby switches give as they open, and compared with 100 ns earlier.
+* Each reading is the mean over the ripple period that ends at its instant, because the
+* ripple's edges put spikes of several % on the probes, and a point read a fraction of a ns
+* into one moved by 0.5% between two runs of one deck. Settled values end one whole number
+* of periods after ready, and four periods before that to show they no longer move. The
+* decision in between kicks vbn by about 0.1%, which the drift figure bounds. The decayed
+* level is read 10 ns before en, clear of the kick that the standby switches give as they
+* open, and compared with 100 ns earlier.
 let periods = floor((stop_at - 2n - ready_at) / 50n)
 let settled_at = ready_at + periods * 50n
 let earlier_at = settled_at - 200n
 let quiet_at = en_at - 10n
 let quiet_earlier_at = en_at - 110n
+let settled_from = settled_at - 50n
+let earlier_from = earlier_at - 50n
+let ready_from = ready_at - 50n
+let quiet_from = quiet_at - 50n
+let quiet_earlier_from = quiet_earlier_at - 50n
 let bias_error_pct = 0
 let drift_pct = 0
 let decayed_pct = 0
 foreach probe vtail_source vsink_drain vwta_drain vcomparator_drain
-  meas tran at_quiet find i($probe) at=$&quiet_at
-  meas tran at_quiet_earlier find i($probe) at=$&quiet_earlier_at
-  meas tran at_ready find i($probe) at=$&ready_at
-  meas tran at_earlier find i($probe) at=$&earlier_at
-  meas tran at_settled find i($probe) at=$&settled_at
+  meas tran at_quiet avg i($probe) from=$&quiet_from to=$&quiet_at
+  meas tran at_quiet_earlier avg i($probe) from=$&quiet_earlier_from to=$&quiet_earlier_at
+  meas tran at_ready avg i($probe) from=$&ready_from to=$&ready_at
+  meas tran at_earlier avg i($probe) from=$&earlier_from to=$&earlier_at
+  meas tran at_settled avg i($probe) from=$&settled_from to=$&settled_at
   let error = 100 * abs(at_ready / at_settled - 1)
   let drift = 100 * abs(at_earlier / at_settled - 1)
   let decayed = 100 * abs((at_quiet - at_quiet_earlier) / at_settled)

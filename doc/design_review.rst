@@ -455,8 +455,9 @@ findings of the earlier review, items 28 to 40 those of this one.
        and 100 mV of ripple moves the currents by more than 0.5%.
      - moderate
      - The settled value is read a whole number of ripple periods after
-       ready, so both readings see the same ripple phase. The drift over
-       the last 200 ns bounds the settled value.
+       ready, so both readings see the same ripple phase, and each
+       reading is the mean over the ripple period that ends at it. The
+       drift over the last 200 ns bounds the settled value.
      - wake prints bias_error_pct and drift_pct. Errors after ready and
        the row outputs' own settling are not rows.
    * - 33

@@ -461,6 +461,17 @@ Cascodes opened last
    opened about 500 ns into the wake. A small pfet lifts vbnc while boost
    is high.
 
+Wake readings on a ripple edge
+   The first CI run with the redrawn winner-take-all failed wake at ff_hot
+   on vector 3: the cell tail probe read 0.48% lower at the end of the run
+   than 200 ns before, over the bench's 0.25% check. Every reading was a
+   point one whole number of ripple periods after ready, and ready falls
+   0.8 ns after a ripple edge, where the edge puts a spike of about 10% on
+   the probe. The same deck without signoff's HSPICE compatibility mode
+   read 0.005%. Each reading is now the mean over the ripple period that
+   ends at its instant, which moves by under 0.02% over the last 200 ns
+   at every vector there.
+
 Standby leakage at ff_hot
    The residual 1.5 uA at ff_hot is leakage of the winner-take-all's lvt
    m8 copies (0.19 uA each at zero gate voltage and full drain voltage)
