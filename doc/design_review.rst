@@ -54,8 +54,8 @@ Architecture review
      - moderate
      - Node A 0.39 pF with 20 kOhm in series (a zero near the
        crossover), IK 4 uA, row_step runs both edges.
-     - Locked row row_settling: 28.0 ns worst (ff_hot, rise edge), with
-       the core, cells and winner-take-all extracted.
+     - Locked row row_settling: 29.6 ns worst (ff_hot), with the core,
+       cells and winner-take-all extracted.
    * - 5
      - Body effect on the cell pair takes the dcell headroom at ss_cold.
      - moderate
@@ -325,7 +325,7 @@ no topology, so no further architecture review was held for them.
      - serious
      - Project rows row_settling_window and wta_release at 40 ns, and
        the dead band read at 60 ns as well as 100 ns.
-     - row_settling_window is met (28.0 ns worst). wta_release
+     - row_settling_window is met (29.6 ns worst). wta_release
        (44.4 ns worst) is not met and stands in signoff/pending
        with its attempts; the drawn winner-take-all's node charge sets
        it. wta_deadband_60ns 2.56% of IB worst (stretch).
@@ -403,6 +403,7 @@ findings of the earlier review, items 28 to 40 those of this one.
        met). Node a's capacitor is now 0.39 pF with 20 kOhm in series,
        and row_loop_margin_goal reads 80.7 deg worst and
        row_settling_goal 28.0 ns worst, both met (doc/failures.rst).
+       With the redrawn winner-take-all it reads 29.6 ns.
    * - 28
      - The asynchronous en reaches the analog part and the logic by
        separate paths. A runt low pulse can stop the bias and only
@@ -626,7 +627,7 @@ winner-take-all, unless stated otherwise.
        but lost 24 to 27 deg of margin at ff_hot, and the decision node
        capacitance that buys it back returned the dead band to 1.15 to
        1.42%.
-     - wta_loop_margin 54.9 deg worst (ff_hot, 4 uA), met; the poles
+     - wta_loop_margin 54.7 deg worst (ff_hot, 4 uA), met; the poles
        in doc/mismatch_budget.rst.
    * - 48
      - A three-sigma split set without the untouched blocks' measured

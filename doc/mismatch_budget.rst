@@ -53,24 +53,24 @@ Budget
      - 0.15
      - 0.4
    * - Winner-take-all cell with its input mirror
-     - 0.99
-     - 0.98
-     - 1.01
+     - 0.92
+     - 0.90
+     - 0.93
      - 0.75
    * - Comparator trip current
      - 0.92
-     - 1.16
-     - 0.78
+     - 1.17
+     - 0.77
      - 1.8
    * - Sum in quadrature, cells at their worst distance
-     - 1.11
-     - 1.16
-     - 1.09
+     - 1.04
+     - 1.10
+     - 1.02
      - 1.33 (budget)
    * - 4% gap in sigmas of the sum
+     - 3.8
      - 3.6
-     - 3.4
-     - 3.7
+     - 3.9
      - at least 3
 
 The dividers have no testbench of their own in this budget. Their
@@ -87,27 +87,12 @@ New draws and the fast window
 -----------------------------
 
 The figures above are from the CI run that the README names. The
-core's lead resistors and its larger m3 renumber its extracted devices,
-so each fixed seed draws a new sample of the core, the cells and the
-dividers in the whole-path benches; the winner-take-all's own bench draws
-as before and gives the same 0.98 to 1.01% of IB. On the first draw of
-the re-extracted core, with m3 still at w=5 l=8, the row amplifier read
-0.44% at ss_cold, where the draw before had given 0.40: the figure had
-sat on its 0.4 row within the 11% standard error of 40 samples. m3 now
-has 1.83 times the area at the same current, which should scale the row
-amplifier's sigma by 0.74 (to about 0.30 to 0.33%); this draw gives
-0.22%. The m3 share alone was not worked out from the kit's mismatch
-coefficients. m6 and the vbn line capacitor changed with the wake
-(doc/failures.rst), which renumbered the core once more, so the cells'
-figures above are another draw than the first run of the new core.
-
-The winner-take-all's 0.98 to 1.01% holds the sum near 1.1 to 1.2% of
-IB, but in decision_mismatch at ff_hot sample 21 leaves one crowded
-vector with no comparator high at the 100 ns read, and at the fast
-sequence's 80 ns read four samples (5, 6, 13 and 21) do. Those decisions
-come 86 to 89 ns after release, or not at all in the run (sample 21), and
-none names a wrong index. Every sample at tt and ss_cold decides all four vectors in both
-sequences. Both rows stand in signoff/pending.
+redrawn winner-take-all renumbers its extracted devices, so its own bench
+and the whole-path benches draw new samples. Its 0.90 to 0.93% is a
+favourable draw: the matched devices' shares from the kit's coefficients
+sum to 1.15 to 1.20% (Winner-take-all record, below), which would put the
+sum in quadrature at 1.27 to 1.31%. The cells and the row amplifier keep
+the draws of the run before, since the core and the cell are unchanged.
 
 Dead band
 ---------
@@ -115,8 +100,9 @@ Dead band
 A near tie resolves slowly, so a small lead can leave every comparator
 low when they are read. wta_deadband finds, by bisection, the smallest
 lead of one row over three tied rivals near 16 uA that trips that row's
-comparator alone, with ripple on, read 100 ns after release (the
-sequencer's window) and 60 ns after release.
+comparator alone, with ripple on, read 100 ns after a 40 ns reset (the
+normal sequence's read), 60 ns after it, and 80 ns after a 20 ns reset
+(the fast sequence's read).
 
 .. list-table::
    :header-rows: 1
@@ -126,28 +112,38 @@ sequencer's window) and 60 ns after release.
      - ss_cold
      - ff_hot
      - Limit
-   * - 100 ns (the sequencer's window)
-     - 1.60
+   * - 100 ns (the normal sequence)
+     - 1.29
+     - 1.20
      - 1.51
-     - 1.88
-     - 2.0
+     - 2.0, and 1.2 for the goal
    * - 60 ns
-     - 2.15
-     - 2.01
-     - 2.56
-     - 2.5 (stretch, not met at ff_hot)
+     - 1.74
+     - 1.60
+     - 2.06
+     - 2.5 (stretch)
+   * - 80 ns after a 20 ns reset (the fast sequence)
+     - 1.51
+     - 1.42
+     - 1.74
+     - 1.2
 
 A decision fails when the offsets take the gap below the dead band, so
-the margin is the gap less the dead band: the bare 4% gap less the
-dead band lies at 2.2, 2.1 and 1.9 sigma of the sum at tt, ss_cold and
-ff_hot, and the crowded vectors' own gaps less the dead band at 2.8, 3.0
-and 2.2 sigma. The dead band, not the offsets, takes the larger share of
-the gap, and ff_hot has the least left.
+the margin is the gap less the dead band. The bare 4% gap less the dead
+band lies at 2.6, 2.5 and 2.4 sigma of the sum at tt, ss_cold and ff_hot
+in the normal sequence and at 2.4, 2.3 and 2.2 sigma in the fast one, and
+the crowded vectors' own gaps less the dead band at 3.2, 3.5 and 2.7
+sigma. With the winner-take-all's shares in place of its sampled figure
+the normal sequence's margins fall to 2.0 to 2.1 sigma. The dead band
+still takes the larger share of the gap, and ff_hot has the least left.
 
 decision_mismatch, the whole-path testbench with ripple, decided all four
-crowded vectors right in every one of 40 samples at tt and ss_cold, and
-in 39 of 40 at ff_hot. Before the winner-take-all was drawn, 16 samples of the
-classify testbench with ripple at tt decided 128 of 128 vectors right
+crowded vectors right in every one of 40 samples at tt and ss_cold in
+both sequences, and at ff_hot in 39 of 40 samples in the normal sequence
+(sample 12) and 37 of 40 in the fast one (samples 8, 12 and 19). Each miss
+leaves the vector with no comparator high at the read, and none names a
+wrong index. Both rows stand in signoff/pending. Before the
+winner-take-all was drawn, 16 samples of the classify testbench with ripple at tt decided 128 of 128 vectors right
 (doc/classify_mismatch.rst); that record was not run again.
 
 Winner-take-all record
@@ -690,8 +686,9 @@ Testbenches
    * - wta_deadband
      - wta with comparators and capture flops, ripple on, reset through
        the sequencer's buffer; row 3 leads three tied rows near 16 uA by
-       a gap bisected seven times between 0.2 and 6% of IB
-     - deadband_100ns_pct_ib, deadband_60ns_pct_ib
+       a gap bisected seven times between 0.2 and 6% of IB, for each
+       read (60 and 100 ns after a 40 ns reset, 80 ns after a 20 ns one)
+     - deadband_100ns_pct_ib, deadband_60ns_pct_ib, deadband_fast_pct_ib
    * - decision_mismatch
      - durvek_analog on the four crowded vectors, ripple on, wta_reset
        from a PWL source through 1 kOhm and 1 pF with the sequencer's
