@@ -416,7 +416,7 @@ dcell_tail_b_gate_on_vbpc (pair b's tail drawn on vbpc instead of vbp)
 is caught by model_row_error in that run.
 
 The model leaves out the slower decision of a near tie, so its yield
-under the mismatch budget (99.55% of crowded 4% samples at ss_cold,
+under the mismatch budget (99.65% of crowded 4% samples at ss_cold,
 doc/model_records.rst) is higher than the transistors give where the
 dead band of the winner-take-all (1.20 to 1.51% of IB at the 100 ns read,
 1.42 to 1.74% at the fast sequence's read) takes part of the gap.
