@@ -269,18 +269,18 @@ def offsets(runner):
     # 5 mV on every finger of one device, or 2% on every segment of one resistor
     steps = {"M7": 5e-3, "M8": 5e-3, "T1": 5e-3, "T2": 5e-3, "R7": 0.02, "R8": 0.02, "R1": 0.02}
     for role, step in steps.items():
-        devices = cell.roles[f"{role}_0"]
-        parts = ["delvto"] if role[0] != "R" else ["rbody", "rhead"]
-        for index, device in enumerate(devices):
-            for part in parts:
-                target = device.path() + "[delvto]" if part == "delvto" else device.path(part) + "[resistance]"
-                new = f"keep{index}{part} + {step}" if part == "delvto" else f"keep{index}{part} * {1 + step}"
-                control += f"setplot const\nlet keep{index}{part} = {target}\nalter {target} = {new}\n"
+        targets = []
+        for index, device in enumerate(cell.roles[f"{role}_0"]):
+            if role[0] != "R":
+                targets.append((f"keep{index}", device.path() + "[delvto]", f"keep{index} + {step}"))
+            else:
+                for part in ("rbody", "rhead"):
+                    keep = f"keep{index}{part}"
+                    targets.append((keep, device.path(part) + "[resistance]", f"{keep} * {1 + step}"))
+        for keep, target, new in targets:
+            control += f"setplot const\nlet {keep} = {target}\nalter {target} = {new}\n"
         control += sweep + rec(f"{role}_shift", "crossing") + "setplot const\n"
-        for index, device in enumerate(devices):
-            for part in parts:
-                target = device.path() + "[delvto]" if part == "delvto" else device.path(part) + "[resistance]"
-                control += f"alter {target} = keep{index}{part}\n"
+        control += "".join(f"alter {target} = {keep}\n" for keep, target, _ in targets)
     values, _ = runner.run("offset", deck(runner, body, control))
 
     table, hand_sum, simulated_sum = [], 0.0, 0.0
@@ -419,19 +419,6 @@ def bench_deadband(runner):
     return {int(k) if k.isdigit() else k: float(v) for k, v in found.items()}
 
 
-def fast_deadband(runner, rows_at_reset):
-    """The bench with a 20 ns reset (25 to 45 ns) read 80 ns after release."""
-    text = runner.bench.replace("pwl(0 0 5n 0 6n {vdd} 45n {vdd} 46n 0)", "pwl(0 0 25n 0 26n {vdd} 45n {vdd} 46n 0)")
-    text = text.replace("foreach window 60 100", "foreach window 80")
-    if rows_at_reset:
-        text = re.sub(r"pwl\(0 (\S+) 5n (\S+) 6n", r"pwl(0 \1 25n \2 26n", text)
-    if text.count("25n") < 1 or "foreach window 80" not in text:
-        raise RecordError("run.sp is not the wta_deadband bench")
-    _, out = runner.run("fast_rows_at_reset" if rows_at_reset else "fast", text)
-    found = re.search(r"deadband_80ns_pct_ib = (\S+)", out)
-    return float(found.group(1)) if found else None
-
-
 def input_tau(runner, body, row):
     control = (f"ac dec 40 1k 10g\nlet z = abs(v(in{row}))\nlet z0 = z[0]\nlet corner = -1\n"
                "meas ac corner when z=z0/sqrt(2) fall=1\n")
@@ -440,7 +427,7 @@ def input_tau(runner, body, row):
     return values["z0"], values["corner"]
 
 
-def deadband(runner, fast=True):
+def deadband(runner):
     cell = runner.cell
     resolution = static_resolution(runner)
     row = 3
@@ -468,19 +455,14 @@ def deadband(runner, fast=True):
         ["Input node time constant, AC corner", f"{1e9 / (2 * math.pi * corner):.2f} ns"],
         ["Static resolution, DC", f"{100 * resolution / IB:.2f}% of IB"],
     ]
+    missing = [str(read) for read in (100, 60, "fast") if read not in bench]
+    if missing:
+        raise RecordError(f"the wta_deadband run printed no dead band for {', '.join(missing)}")
     for window in (100, 60):
-        if window in bench:
-            figures.append([f"Dead band at {window} ns (bench)", f"{bench[window]:.2f}% of IB"])
-            figures.append([f"Time term at {window} ns", f"{bench[window] - 100 * resolution / IB:.2f}% of IB"])
-    if "fast" in bench:
-        figures.append(["Fast sequence, 80 ns read (bench)", f"{bench['fast']:.2f}% of IB"])
-        figures.append(["Time term, fast sequence", f"{bench['fast'] - 100 * resolution / IB:.2f}% of IB"])
-    elif fast:
-        for rows_at_reset in (True, False):
-            result = fast_deadband(runner, rows_at_reset)
-            label = "rows step at 25 ns" if rows_at_reset else "rows step at 5 ns"
-            figures.append([f"Fast sequence, 80 ns read, {label}",
-                            "no result" if result is None else f"{result:.2f}% of IB"])
+        figures.append([f"Dead band at {window} ns (bench)", f"{bench[window]:.2f}% of IB"])
+        figures.append([f"Time term at {window} ns", f"{bench[window] - 100 * resolution / IB:.2f}% of IB"])
+    figures.append(["Fast sequence, 80 ns read (bench)", f"{bench['fast']:.2f}% of IB"])
+    figures.append(["Time term, fast sequence", f"{bench['fast'] - 100 * resolution / IB:.2f}% of IB"])
     return capacitance, figures, total
 
 
@@ -613,13 +595,13 @@ def coupling(runner):
     nodes = [f"n{row}" for row in range(ROWS)]
     nets = ["reset", "resetb", "vdd", "vss", "vcg", "vc", "shared", "own input"] + nodes
     rows = []
-    for row, node in enumerate(nodes):
-        wiring = runner.cell.wiring_on({node})
+    for row, decision in enumerate(nodes):
+        wiring = runner.cell.wiring_on({decision})
         values = []
         for net in nets:
             key = f"in{row}" if net == "own input" else net
-            values.append("" if net == node else f"{1e15 * wiring.get(key, 0.0):.2f}")
-        rows.append([node] + values + [f"{1e15 * sum(wiring.values()):.1f}"])
+            values.append("" if net == decision else f"{1e15 * wiring.get(key, 0.0):.2f}")
+        rows.append([decision] + values + [f"{1e15 * sum(wiring.values()):.1f}"])
     spread = ["spread"]
     for column in range(1, len(nets) + 1):
         numbers = [float(row[column]) for row in rows if row[column]]
@@ -721,7 +703,6 @@ def main():
                         help="a wta_deadband run folder, DIR/spec/wta_deadband/CORNER from signoff sim")
     parser.add_argument("--work", type=Path, help="folder for the decks, default build/wta_record/CORNER")
     parser.add_argument("--sampled", type=float, help="sampled wta_offset sigma to print beside the shares")
-    parser.add_argument("--no-fast", action="store_true", help="skip the fast sequence's dead band")
     parser.add_argument("--parts", default="coupling,headroom,offset,deadband,loop",
                         help="sections to run, with commas; the tie comes with the dead band")
     arguments = parser.parse_args()
@@ -750,7 +731,7 @@ def main():
                        "Kit parameter"], rows))
 
         if "deadband" in parts:
-            capacitance, figures, total = deadband(runner, fast=not arguments.no_fast)
+            capacitance, figures, total = deadband(runner)
             print(rst("Decision node n3 with row 3 leading, fF", ["Part", "Capacitance"], capacitance))
             print(rst("Dead band", ["Figure", "Value"], figures))
             print(rst("Tie of rows 2 and 3 at 16 uA, rows 0 and 1 at 15.2 uA", ["Figure", "Value"],
