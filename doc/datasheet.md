@@ -82,11 +82,11 @@ high, for example when two rows tie.
 The pins may change at the strobe in the normal sequence, because the
 rows settle inside its 40 ns reset and the first part of the window. In
 the fast sequence they must be stable 30 ns before the strobe, which is
-the setup that classify_fast and decision_mismatch run. Row settling
-(row_settling, 29.6 ns worst) less the strobe-to-release time of at least
-20 ns would allow about 10 ns; a setup shorter than 30 ns has not been
-run. The dividers are compensated, so a pin step reaches the cells at
-once.
+the setup that classify_fast and decision_mismatch run. row_settling
+(29.6 ns worst) is measured with the other three rows at IB. A step that
+takes the win from a row to the others settles later. A setup shorter
+than 30 ns has not been run. The dividers are compensated, so a pin
+step reaches the cells at once.
 
 ## Modes
 
@@ -114,8 +114,14 @@ valid, no_winner, ready and index fall with en, asynchronously to clk, and
 an evaluation in progress ends with valid low. en low pulses must last at
 least one clock period. After en rises, or rst_n rises with en high, ready
 rises on the 48th rising clock edge (about 0.95 us), and strobes before it
-are ignored. rst_n puts the analog part in standby too, so a reset must be
-followed by the same wake, and en must be driven at power-up.
+are ignored. The count assumes an iref source with no capacitance of its
+own, as in every testbench. Capacitance on the iref pin adds to the
+charge of the vbn line at wake. With a source on a cable, the bias
+therefore falls short of its value when ready rises, and at ss_cold the
+first decisions after ready fail. Such a source needs a longer wait
+after ready before the first strobe. rst_n puts the analog part in
+standby too, so a reset must be followed by the same wake, and en must be
+driven at power-up.
 
 | State | sleep | boost | ready | wta_reset | valid, no_winner, index |
 |---|---|---|---|---|---|
@@ -201,6 +207,10 @@ Figures from the whole signoff run of signoff/durvek.toml in .ci/run on a clean 
 | wta_deadband_fast | the same lead read 80 ns after the fast sequence's 20 ns reset | 1.423 | 1.514 | 1.741 | at most 1.2 | % of IB | extracted winner-take-all |
 | wta_tie | comparators high 100 ns after release when two rows tie at 16 uA | 0 | 0 | 0 | at most 0 | comparators | extracted winner-take-all |
 <!-- end rows -->
+
+row_supply_sensitivity is measured with one row's four cells on the bias
+lines and their inputs driven at the divided level. With the whole array
+and the dividers the figure is higher at 1 MHz.
 
 decision_mismatch and decision_mismatch_fast miss at ff_hot only, where
 a crowded vector is left with no comparator high at the read in sample 12
@@ -409,6 +419,11 @@ in Icarus on the same vectors and on the eight 1.5% vectors.
 | ss_cold | 0.063% of IB | 0 of 8 | 8 of 8 | 0.009 uA |
 | ff_hot | 0.047% of IB | 0 of 8 | 8 of 8 | 0.013 uA |
 
+Both the fit and this comparison feed iref through the testbenches'
+source, which has 10 MOhm from vdd beside its 20 uA. With exactly 20 uA,
+every row output sits below the model by the same small amount, and the
+winner does not change.
+
 These come from the model bench in the whole `signoff run` of commit
 c3fc9d1 in .ci/run, whose parameter tables were equal, line for line, to
 the committed ones in model/params. The planted fault
@@ -437,6 +452,6 @@ dead band of the winner-take-all (1.20 to 1.51% of IB at the 100 ns read,
   drawn and resized.
 - Row and divider settling, noise and supply ripple in the model.
 - Wake from a standby shorter than the decay of the bias lines, a power-up
-  ramp with en high, en pulses shorter than 1 ns, and a capacitance on
-  the iref pin. The wake bench starts from a bias that no longer moves.
+  ramp with en high and en pulses shorter than 1 ns. The wake bench starts
+  from a bias that no longer moves.
 - Decision time against the gap under mismatch in the fast sequence.
